@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := ulua_tg
+LEAVES := ulua_tg ulua_acc_array ulua_ota ulua_cmfb ulua_bias
 BUILD := build
 
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)

@@ -4,7 +4,7 @@ set -euo pipefail
 work_dir="${SIGNOFF_DIR:-build/seq_bench}"
 mkdir -p "$work_dir"
 
-iverilog -g2012 -Wall -Wno-timescale -s ulua_sequencer_tb -o "$work_dir/seq_tb.vvp" \
+iverilog -g2012 -Wall -s ulua_sequencer_tb -o "$work_dir/seq_tb.vvp" \
     tb/seq/ulua_sequencer_tb.sv rtl/ulua_sequencer.sv
 
 # the run is bounded by cycle counts, the time-out only catches a hung simulator

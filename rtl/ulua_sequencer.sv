@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module ulua_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -82,6 +84,7 @@ module ulua_sequencer (
   assign adb2_flip_a_next = parity ? slot >= 2'd2 || (slot == 2'd1 && tick != 4'd0) : slot == 2'd0;
   assign adb2_flip_b_next = parity ? slot == 2'd0 : slot >= 2'd2 || (slot == 2'd1 && tick != 4'd0);
 
+  // in port order
   assign phases_next = {
     slot == 2'd0 && tick == 4'd0,
     tick >= 4'd4 && tick <= 4'd14,

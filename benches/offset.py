@@ -1,0 +1,59 @@
+import sys
+
+from ulua import measure, trim
+import wholechip
+
+V_DC = 0.4
+TEST_TEMP = 27
+TEST_VDD = 1.8
+STEP_CODES = 4
+
+# zero input; the trim pins change at 4 and 7 us, and each setting is read over its last 2 us
+SEGMENTS = ((2e-6, 4e-6), (5e-6, 7e-6), (8e-6, 10e-6))
+STOP = "10.2u"
+
+
+def pins_over_time(settings):
+    """Trim pin sources that step through (gain_pins, offset_pins) settings at 4 and 7 us."""
+    lines = []
+    for prefix, index in (("gain_trim", 0), ("offset_trim", 1)):
+        for bit in range(4, -1, -1):
+            levels = ["{vdd}" if setting[index] >> bit & 1 else "0" for setting in settings]
+            points = [f"0 {levels[0]}", f"4u {levels[0]}", f"4.01u {levels[1]}",
+                      f"7u {levels[1]}", f"7.01u {levels[2]}"]
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 pwl({' '.join(points)})")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
+    return "\n".join(lines)
+
+
+def main():
+    count = iter(range(100))
+
+    def measure_at_test(gain_pins, offset_pins):
+        return wholechip.measure_pair(f"pair{next(count)}", V_DC, gain_pins, offset_pins,
+                                      temp=TEST_TEMP, vdd=TEST_VDD)
+
+    result = trim.trim(measure_at_test, lambda gain_pins, offset_pins: None, V_DC)
+    print(f"trim_offset_code = {result.offset_code}")
+    print(f"trim_accepted = {int(result.accepted)}")
+
+    # mid-code, trimmed, and trimmed with the offset code moved by STEP_CODES towards zero
+    stepped = result.offset_code - STEP_CODES if result.offset_code >= 0 else result.offset_code + STEP_CODES
+    settings = [(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0)),
+                (result.gain_pins, result.offset_pins),
+                (result.gain_pins, trim.encode_offset_code(stepped))]
+    folder = wholechip.run("zero", wholechip.chip("vx x 0 0", STOP, pins_over_time(settings)),
+                           outputs=("held.dat",))
+    samples = wholechip.held(folder, "held.dat")
+    untrimmed, trimmed, moved = (wholechip.window_mean(samples, *segment) for segment in SEGMENTS)
+    print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
+    print(f"offset_mv = {trimmed * 1e3:.3f}")
+    print(f"offset_step_mv = {(trimmed - moved) / (result.offset_code - stepped) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (wholechip.SimulationError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)

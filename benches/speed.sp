@@ -1,0 +1,40 @@
+* speed: ten microseconds of the whole circuit at mid-code trims
+.include "$ROOT/benches/ulua_bench.inc"
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
+rrst rst_src rst_n 1k
+vcm_dac cm 0 {vdd/2}
+
+* the tone plan: 50 kHz from 2 us, 25 kHz from 42 us, 5 kHz from 90 us, each from a zero crossing
+vx x 0 0.4
+xdac x dac_load in_p in_n cm 0 bench_dac
+
+* mid-code trims
+vg4 gain_trim4 0 {vdd}
+vg3 gain_trim3 0 0
+vg2 gain_trim2 0 0
+vg1 gain_trim1 0 0
+vg0 gain_trim0 0 0
+vo4 offset_trim4 0 0
+vo3 offset_trim3 0 0
+vo2 offset_trim2 0 0
+vo1 offset_trim1 0 0
+vo0 offset_trim0 0 0
+
+xchip vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm
++ gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
++ offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0 bench_chip
+xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
+
+.control
+save v(hold_p) v(hold_n) v(ov) v(in_p) v(in_n) v(xchip.xcore.a1_p) v(xchip.xcore.a1_n) v(xchip.xcore.a2_p) v(xchip.xcore.a2_n) v(out_p) v(out_n) v(xchip.xcore.xacc.sum_p) v(xchip.xcore.xacc.sum_n)
+tran 1n 8u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata speed.dat v(hold_p) v(hold_n) v(ov) v(in_p) v(in_n) v(xchip.xcore.a1_p) v(xchip.xcore.a1_n) v(xchip.xcore.a2_p) v(xchip.xcore.a2_n) v(out_p) v(out_n) v(xchip.xcore.xacc.sum_p) v(xchip.xcore.xacc.sum_n)
+.endc
+.end

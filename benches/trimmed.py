@@ -1,0 +1,58 @@
+import sys
+
+from ulua import measure, trim
+import wholechip
+
+V_DC = 0.4
+INPUT_AMPLITUDE = 0.5
+TEST_TEMP = 27
+TEST_VDD = 1.8
+
+# 25 kHz from 2 us, 50 kHz from 50 us, 5 kHz from 78 us, each from a zero crossing;
+# a window opens 8 us after its tone starts, once the FIR holds only that tone
+TONES = ("bx x 0 v = '0.5 * (time < 50u ? (time > 2u ? sin(6.283185307 * 25k * (time - 2u)) : 0)\n"
+         "+ : (time < 78u ? sin(6.283185307 * 50k * (time - 50u)) : sin(6.283185307 * 5k * (time - 78u))))'")
+TONES_STOP = "118.2u"
+WINDOWS = {25e3: (10e-6, 50e-6), 50e3: (58e-6, 78e-6), 5e3: (86e-6, 118e-6)}
+
+
+def main():
+    count = iter(range(100))
+
+    def measure_at_test(gain_pins, offset_pins):
+        return wholechip.measure_pair(f"pair{next(count)}", V_DC, gain_pins, offset_pins,
+                                      temp=TEST_TEMP, vdd=TEST_VDD)
+
+    result = trim.trim(measure_at_test, lambda gain_pins, offset_pins: None, V_DC)
+    print(f"trim_gain_code = {result.gain_code}")
+    print(f"trim_offset_code = {result.offset_code}")
+    print(f"trim_accepted = {int(result.accepted)}")
+
+    folder = wholechip.run("tones", wholechip.chip(TONES, TONES_STOP,
+                                                   wholechip.trim_pins(result.gain_pins, result.offset_pins)),
+                           outputs=("held.dat",))
+    samples = wholechip.held(folder, "held.dat")
+    fits = {}
+    for frequency, (start, stop) in WINDOWS.items():
+        if samples.edge[-1] < stop - 1e-6:
+            raise measure.MeasurementError(f"the record ends before {stop:.3g} s")
+        whole_periods = frequency == 25e3
+        fits[frequency] = measure.fit_tone(samples.edge, samples.value, frequency,
+                                           harmonics=measure.HARMONICS if whole_periods else (),
+                                           image=whole_periods, start=start, stop=stop)
+
+    gain_25k = measure.gain_db(fits[25e3].amplitude, INPUT_AMPLITUDE, 25e3)
+    print(f"shape_5k_db = {measure.gain_db(fits[5e3].amplitude, INPUT_AMPLITUDE, 5e3):.4f}")
+    print(f"shape_25k_db = {gain_25k:.4f}")
+    print(f"shape_50k_db = {measure.gain_db(fits[50e3].amplitude, INPUT_AMPLITUDE, 50e3):.4f}")
+    print(f"gain_err_25k_db = {gain_25k:.4f}")
+    print(f"image_475k_dbc = {measure.image_dbc(fits[25e3]):.2f}")
+    print(f"thd_25k_dbc = {measure.thd_dbc(fits[25e3]):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (wholechip.SimulationError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"trimmed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,129 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ulua import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def inline(path):
+    """A deck file with its .include lines expanded and $ROOT replaced, as the sign-off tool does."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            lines.append(inline(match.group(1).replace("$ROOT", str(ROOT))))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def header(temp=None, vdd=None):
+    """The corner's header: models, process, seed and mismatch, with temperature or supply replaced."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if temp is not None:
+        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.MULTILINE)
+    if vdd is not None:
+        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.MULTILINE)
+    return text
+
+
+def run(name, body, temp=None, vdd=None, outputs=()):
+    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name}",
+        header(temp, vdd),
+        Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        inline(ROOT / "benches" / "ulua_bench.inc"),
+        body,
+        ".end",
+        "",
+    ]))
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation(s)? aborted|timestep too small",
+                                           text, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"ngspice failed on {deck}, see {log}")
+    for output in outputs:
+        if not (folder / output).exists():
+            raise SimulationError(f"{deck} wrote no {output}, see {log}")
+    return folder
+
+
+def trim_pins(gain_pins, offset_pins):
+    """Voltage sources for the ten trim pins, through 1 k like any logic input."""
+    lines = []
+    for prefix, pins in (("gain_trim", gain_pins), ("offset_trim", offset_pins)):
+        for bit in range(4, -1, -1):
+            level = "{vdd}" if pins >> bit & 1 else "0"
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {level}")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
+    return "\n".join(lines)
+
+
+def held(folder, name):
+    return measure.held_samples(measure.read_wrdata(Path(folder) / name))
+
+
+def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat"):
+    """One circuit released at 1 us: supply, 10 uA reference, 32 MHz clock, the DAC on x, the next stage."""
+    vectors = " ".join(f"v({name})" for name in save)
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 10u",
+        "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)",
+        "rclk clk_src clk 50",
+        "vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})",
+        "rrst rst_src rst_n 1k",
+        "vcm_dac cm 0 {vdd/2}",
+        x_source,
+        "xdac x dac_load in_p in_n cm 0 bench_dac",
+        trims,
+        "xchip vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm",
+        "+ gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0",
+        "+ offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0 bench_chip",
+        "xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage",
+        ".control",
+        f"save {vectors}",
+        f"tran 1n {stop} 0 2n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {vectors}",
+        ".endc",
+    ])
+
+
+def window_mean(samples, start, stop, least=3):
+    inside = (samples.edge >= start) & (samples.edge <= stop)
+    if inside.sum() < least:
+        raise measure.MeasurementError(f"{inside.sum()} held samples from {start:.3g} to {stop:.3g} s")
+    return float(samples.value[inside].mean())
+
+
+# one pair of swapped-sign DC inputs: +v_dc until 10 us, then -v_dc; each window starts once
+# the FIR has forgotten the other level
+PAIR_PLUS = (5.5e-6, 11.0e-6)
+PAIR_MINUS = (15.5e-6, 17.5e-6)
+PAIR_STOP = "17.7u"
+
+
+def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None):
+    x_source = f"vx x 0 pwl(0 {v_dc} 10u {v_dc} 10.01u {-v_dc})"
+    folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins)),
+                 temp=temp, vdd=vdd, outputs=("held.dat",))
+    samples = held(folder, "held.dat")
+    return window_mean(samples, *PAIR_PLUS), window_mean(samples, *PAIR_MINUS)

@@ -1,0 +1,216 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ulua import prototype
+
+HOLD_VECTORS = ("hold_p", "hold_n", "ov")
+READ_DELAY = 80e-9
+HARMONICS = (2, 3, 4, 5)
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _column_name(name):
+    # wrdata writes v(node) for a node voltage and the bare name for a let vector
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_wrdata(path, vectors=HOLD_VECTORS, min_rows=2):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by "time" and each requested vector.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    header = [_column_name(name) for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: header does not start with time: {lines[0].strip()!r}")
+    missing = [name for name in vectors if _column_name(name) not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)} in header {header}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < min_rows:
+        raise MeasurementError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+
+    table = np.array(rows)
+    bad = ~np.isfinite(table)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise MeasurementError(f"{path}:{row + 2}: non-finite {header[column]}")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+
+    columns = {"time": time}
+    for name in vectors:
+        columns[name] = table[:, header.index(_column_name(name))]
+    return columns
+
+
+def logic_high(level):
+    """High level of a logic waveform, the median of the samples above mid-swing."""
+    level = np.asarray(level, dtype=float)
+    middle = (level.max() + level.min()) / 2
+    return float(np.median(level[level > middle])) if level.max() > level.min() else float(level.max())
+
+
+def falling_edges(time, level, threshold):
+    """Times at which level falls through threshold, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    index = np.flatnonzero((level[:-1] >= threshold) & (level[1:] < threshold))
+    fraction = (level[index] - threshold) / (level[index] - level[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+@dataclass
+class HeldSamples:
+    edge: np.ndarray
+    value: np.ndarray
+
+
+def held_samples(columns, vdd=None, delay=READ_DELAY, positive="hold_p", negative="hold_n",
+                 valid="ov"):
+    """Differential held value hold_p - hold_n read at each falling edge of ov plus delay.
+
+    The edge is taken where ov falls through vdd/2. vdd defaults to the high level of
+    ov in the record. An edge whose read instant lies past the end of the record is
+    left out.
+    """
+    time = columns["time"]
+    ov = columns[valid]
+    if vdd is None:
+        vdd = logic_high(ov)
+    if not (np.isfinite(vdd) and vdd > 0) or ov.max() < 0.9 * vdd or ov.min() > 0.1 * vdd:
+        raise MeasurementError(f"{valid} does not switch between 0 and {vdd:g} V")
+
+    edge = falling_edges(time, ov, vdd / 2)
+    edge = edge[edge + delay <= time[-1]]
+    if not len(edge):
+        raise MeasurementError(f"no falling edge of {valid} with a read instant inside the record")
+    difference = columns[positive] - columns[negative]
+    return HeldSamples(edge, np.interp(edge + delay, time, difference))
+
+
+@dataclass
+class ToneFit:
+    frequency: float
+    dc: float
+    amplitude: float
+    phase: float
+    harmonics: dict
+    image: float
+    residual_rms: float
+    samples: int
+
+
+def fit_tone(time, value, frequency, harmonics=HARMONICS, image=True, start=None, stop=None,
+             output_rate=prototype.OUTPUT_RATE):
+    """Least-squares fit of DC, the tone, its harmonics and its first image, all jointly.
+
+    The window is start <= time <= stop. Nothing assumes a whole number of periods,
+    so a window that covers part of a period is fitted as it stands. Amplitudes are
+    peak values, the phase is that of a cosine at time zero.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise MeasurementError("time and value differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("non-finite held sample")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError(f"tone frequency {frequency} is not positive")
+    window = np.ones(len(time), dtype=bool)
+    if start is not None:
+        window &= time >= start
+    if stop is not None:
+        window &= time <= stop
+    time, value = time[window], value[window]
+
+    tones = [frequency] + [order * frequency for order in harmonics]
+    if image:
+        tones.append(prototype.image_frequency(frequency, output_rate))
+    columns = [np.ones_like(time)]
+    for tone in tones:
+        columns += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
+    design = np.stack(columns, axis=1)
+    if len(time) <= design.shape[1]:
+        raise MeasurementError(f"{len(time)} samples in the window, more than {design.shape[1]} needed")
+    solution, _, rank, _ = np.linalg.lstsq(design, value, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasurementError("the window cannot separate the fitted tones")
+
+    cosine, sine = solution[1::2], solution[2::2]
+    amplitude = np.hypot(cosine, sine)
+    residual = value - design @ solution
+    return ToneFit(
+        frequency=frequency,
+        dc=float(solution[0]),
+        amplitude=float(amplitude[0]),
+        phase=float(np.arctan2(-sine[0], cosine[0])),
+        harmonics={order: float(a) for order, a in zip(harmonics, amplitude[1:])},
+        image=float(amplitude[-1]) if image else float("nan"),
+        residual_rms=float(np.sqrt(np.mean(residual ** 2))),
+        samples=len(time),
+    )
+
+
+def _positive(value, what):
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{what} {value} is not a positive amplitude")
+    return value
+
+
+def gain_db(amplitude_out, amplitude_in, frequency, output_rate=prototype.OUTPUT_RATE):
+    """Gain against the prototype, 20 log10(A_out / (A_in |H(f)| / 4)), from peak amplitudes."""
+    _positive(amplitude_out, "output amplitude")
+    _positive(amplitude_in, "input amplitude")
+    ideal = amplitude_in * prototype.normalised_gain(frequency, output_rate=output_rate)
+    return float(20 * np.log10(amplitude_out / ideal))
+
+
+def image_dbc(fit):
+    return float(20 * np.log10(_positive(fit.image, "image amplitude")
+                               / _positive(fit.amplitude, "tone amplitude")))
+
+
+def thd_dbc(fit):
+    if sorted(fit.harmonics) != list(HARMONICS):
+        raise MeasurementError(f"THD needs harmonics {HARMONICS}, the fit has {sorted(fit.harmonics)}")
+    total = np.sqrt(sum(a ** 2 for a in fit.harmonics.values()))
+    return float(20 * np.log10(_positive(total, "harmonic sum") / _positive(fit.amplitude, "tone amplitude")))
+
+
+def worst_settling_pct(end, final, step):
+    """Worst settling error in percent of the step, max of |end - final| / |step|."""
+    end, final, step = (np.asarray(array, dtype=float).ravel() for array in (end, final, step))
+    if not (len(end) == len(final) == len(step)):
+        raise MeasurementError("end, final and step differ in length")
+    if not len(end):
+        raise MeasurementError("no settling values")
+    if not (np.all(np.isfinite(end)) and np.all(np.isfinite(final)) and np.all(np.isfinite(step))):
+        raise MeasurementError("non-finite settling value")
+    if np.any(step == 0):
+        raise MeasurementError("zero step")
+    return float(100 * np.max(np.abs(end - final) / np.abs(step)))
