@@ -1,15 +1,56 @@
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC := xschem/xschemrc
 LEAVES := ulua_tg ulua_acc_array ulua_ota ulua_cmfb ulua_bias
 BUILD := build
+CONFIG := signoff/ulua.toml
+CORNER := tt
 
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists seq test signoff sim demo speed clean
 
+all: netlists seq
+
+# leaf cells
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# sequencer: RTL for d_cosim, and the synthesised netlist as kit cells
+seq: $(BUILD)/seq/ulua_sequencer.vvp $(BUILD)/seq/ulua_sequencer.spice
+
+$(BUILD)/seq/ulua_sequencer.vvp: $(SEQ_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s ulua_sequencer -o $@ $<
+
+$(BUILD)/seq/ulua_sequencer.spice: $(SEQ_RTL) synth/ulua_sequencer.ys synth/ulua_sequencer.sh synth/netlist_to_spice.py
+	bash synth/ulua_sequencer.sh
+
+# unit tests of the model, measurement and trim code, and the sequencer's own bench
+test:
+	python3 -m pytest -q
+	bash benches/seq_bench.sh
+
+signoff: all
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing: make sim BENCH=tones_tt CORNER=tt
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole circuit at typical on a 25 kHz tone, with a plot of the held output
+demo: all
+	python3 benches/demo.py
+
+clean:
+	rm -rf $(BUILD)
+
+# CPU seconds per simulated microsecond of the whole circuit (the log's analysis time over 10 us)
+speed: all
+	for corner in tt ss_cold; do \
+	  signoff sim benches/speed.toml speed --corner $$corner > /dev/null; \
+	  grep -H 'Total analysis time' build/signoff/ulua_speed.sim.speed/spec/speed/$$corner/run.log; \
+	done

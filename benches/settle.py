@@ -1,50 +1,62 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from ulua import measure
+from ulua import measure, trim
+import wholechip
 
 FULL_SCALE_STEP = 1.0
 FAST_TICK = 31.25e-9
-SLOW_TICK = 250e-9
+SLOW = 8
 SLOTS = 26
-
-DELAY_VECTORS = {
-    "adb1": ("xfast.xcore.a1_p", "xfast.xcore.a1_n", "xslow.xcore.a1_p", "xslow.xcore.a1_n"),
-    "adb2": ("xfast.xcore.a2_p", "xfast.xcore.a2_n", "xslow.xcore.a2_p", "xslow.xcore.a2_n"),
-}
+SAVE = ("hold_p", "hold_n", "ov", "xchip.xcore.a1_p", "xchip.xcore.a1_n",
+        "xchip.xcore.a2_p", "xchip.xcore.a2_n")
 
 
-def slot_edges(columns, valid):
-    edges = measure.falling_edges(columns["time"], columns[valid], measure.logic_high(columns[valid]) / 2)
+def run(name, tick):
+    """Three periods at +0.5 V, three at -0.5 V, then +0.5 V, all times scaled with the clock."""
+    scale = tick / FAST_TICK
+    times = [t * scale for t in (7e-6, 13e-6)]
+    x_source = (f"vx x 0 pwl(0 0.5 {times[0]:.6g} 0.5 {times[0] + 10e-9:.6g} -0.5 "
+                f"{times[1]:.6g} -0.5 {times[1] + 10e-9:.6g} 0.5)")
+    trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
+    body = wholechip.chip(x_source, f"{15e-6 * scale:.6g}", trims, save=SAVE, data=f"{name}.dat",
+                          tick=tick, release=1e-6 * scale)
+    folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
+    columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
+    edges = measure.falling_edges(columns["time"], columns["ov"], measure.logic_high(columns["ov"]) / 2)
     if len(edges) < SLOTS:
-        raise measure.MeasurementError(f"{valid} fell {len(edges)} times, {SLOTS} slots are needed")
-    return edges[:SLOTS]
+        raise measure.MeasurementError(f"out_valid fell {len(edges)} times in {name}, {SLOTS} slots are needed")
+    return columns, edges[:SLOTS]
 
 
-def main(folder):
-    names = ("hold_f_p", "hold_f_n", "ov_f", "hold_s_p", "hold_s_n", "ov_s",
-             *DELAY_VECTORS["adb1"], *DELAY_VECTORS["adb2"])
-    columns = measure.read_wrdata(Path(folder) / "settle.dat", vectors=names)
-    time = columns["time"]
-    fast_edges = slot_edges(columns, "ov_f")
-    slow_edges = slot_edges(columns, "ov_s")
+def at(columns, times, positive, negative):
+    return np.interp(times, columns["time"], columns[positive] - columns[negative])
 
-    # accumulator: held output at the end of its transfer, on slots that carry at least half scale
-    fast = np.interp(fast_edges + measure.READ_DELAY, time, columns["hold_f_p"] - columns["hold_f_n"])
-    slow = np.interp(slow_edges + 8 * measure.READ_DELAY, time, columns["hold_s_p"] - columns["hold_s_n"])
-    large = np.abs(slow) >= 0.25
-    print(f"settle_acc_pct = {measure.worst_settling_pct(fast[large], slow[large], slow[large]):.4f}")
+
+def main():
+    fast, fast_edges = run("fast", FAST_TICK)
+    slow, slow_edges = run("slow", SLOW * FAST_TICK)
+
+    # accumulator: the next stage's sample at the end of the transfer, on slots of at least half scale
+    end = at(fast, fast_edges + measure.AT_FALLING_EDGE, "hold_p", "hold_n")
+    final = at(slow, slow_edges + measure.AT_FALLING_EDGE, "hold_p", "hold_n")
+    large = np.abs(final) >= 0.25
+    print(f"settle_acc_pct = {measure.worst_settling_pct(end[large], final[large], final[large]):.4f}")
 
     # delay blocks: output when the taps' summing-side switches open, end of tick 13 of every slot
-    for block, (fast_p, fast_n, slow_p, slow_n) in DELAY_VECTORS.items():
-        fast = np.interp(fast_edges - FAST_TICK, time, columns[fast_p] - columns[fast_n])
-        slow = np.interp(slow_edges - SLOW_TICK, time, columns[slow_p] - columns[slow_n])
-        step = np.full(len(slow), FULL_SCALE_STEP)
-        print(f"settle_{block}_pct = {measure.worst_settling_pct(fast, slow, step):.4f}")
+    for block in ("adb1", "adb2"):
+        index = block[-1]
+        positive, negative = f"xchip.xcore.a{index}_p", f"xchip.xcore.a{index}_n"
+        end = at(fast, fast_edges - FAST_TICK, positive, negative)
+        final = at(slow, slow_edges - SLOW * FAST_TICK, positive, negative)
+        step = np.full(len(final), FULL_SCALE_STEP)
+        print(f"settle_{block}_pct = {measure.worst_settling_pct(end, final, step):.4f}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    try:
+        main()
+    except (wholechip.SimulationError, measure.MeasurementError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

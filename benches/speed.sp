@@ -1,4 +1,4 @@
-* speed: ten microseconds of the whole circuit at mid-code trims
+* speed: the whole circuit for 10 us after release, timed by the caller
 .include "$ROOT/benches/ulua_bench.inc"
 
 vdd vdd 0 {vdd}
@@ -9,8 +9,9 @@ vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_src rst_n 1k
 vcm_dac cm 0 {vdd/2}
 
-* the tone plan: 50 kHz from 2 us, 25 kHz from 42 us, 5 kHz from 90 us, each from a zero crossing
-vx x 0 0.4
+* the tone plan: 25 kHz from 2 us, 50 kHz from 30 us, 5 kHz from 48 us, each from a zero crossing
+bx x 0 v = '0.5 * (time < 30u ? (time > 2u ? sin(6.283185307 * 25k * (time - 2u)) : 0)
++ : (time < 48u ? sin(6.283185307 * 50k * (time - 30u)) : sin(6.283185307 * 5k * (time - 48u))))'
 xdac x dac_load in_p in_n cm 0 bench_dac
 
 * mid-code trims
@@ -31,10 +32,11 @@ xchip vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm
 xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
 
 .control
-save v(hold_p) v(hold_n) v(ov) v(in_p) v(in_n) v(xchip.xcore.a1_p) v(xchip.xcore.a1_n) v(xchip.xcore.a2_p) v(xchip.xcore.a2_n) v(out_p) v(out_n) v(xchip.xcore.xacc.sum_p) v(xchip.xcore.xacc.sum_n)
-tran 1n 8u 0 2n
+save v(hold_p) v(hold_n) v(ov)
+tran 1n 11u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata speed.dat v(hold_p) v(hold_n) v(ov) v(in_p) v(in_n) v(xchip.xcore.a1_p) v(xchip.xcore.a1_n) v(xchip.xcore.a2_p) v(xchip.xcore.a2_n) v(out_p) v(out_n) v(xchip.xcore.xacc.sum_p) v(xchip.xcore.xacc.sum_n)
+wrdata speed.dat v(hold_p) v(hold_n) v(ov)
+rusage all
 .endc
 .end

@@ -1,14 +1,29 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from ulua import measure
+from ulua import measure, trim
+import wholechip
 
 RAMP_END = 5e-6
 SLOT = 500e-9
 BAND = 0.01
+STOP = "30u"
+SAVE = ("hold_p", "hold_n", "ov", "out_p", "out_n", "i(vdd)", "vdd",
+        "xchip.xcore.a1_p", "xchip.xcore.a1_n", "xchip.xcore.a2_p", "xchip.xcore.a2_n")
+
+# the supply ramps from zero over 5 us; each circuit is released at its own tick after the ramp
+SUPPLY = "vdd vdd 0 pwl(0 0 5u {vdd})"
+CAPACITORS_AT_VDD = """.ic v(xchip.xcore.xadb1.ta_p)={vdd} v(xchip.xcore.xadb1.ta_n)={vdd}
++ v(xchip.xcore.xadb1.tb_p)={vdd} v(xchip.xcore.xadb1.tb_n)={vdd}
++ v(xchip.xcore.xadb2.ta_p)={vdd} v(xchip.xcore.xadb2.ta_n)={vdd}
++ v(xchip.xcore.xadb2.tb_p)={vdd} v(xchip.xcore.xadb2.tb_n)={vdd}
++ v(xchip.xcore.xadb1.sum_p)={vdd} v(xchip.xcore.xadb1.sum_n)={vdd}
++ v(xchip.xcore.xadb2.sum_p)={vdd} v(xchip.xcore.xadb2.sum_n)={vdd}
++ v(xchip.xcore.xacc.sum_p)={vdd} v(xchip.xcore.xacc.sum_n)={vdd}
++ v(xchip.xcore.xacc.t5_p)={vdd} v(xchip.xcore.xacc.t5_n)={vdd}
++ v(xchip.xcore.xacc.t6_p)={vdd} v(xchip.xcore.xacc.t6_n)={vdd}"""
+CASES = (("empty", 5.5e-6, ""), ("charged", 6.1875e-6, CAPACITORS_AT_VDD))
 
 
 def settled_after(time, value, target, band):
@@ -26,39 +41,43 @@ def slot_average(time, value, start, stop):
     return edges + SLOT, averages
 
 
-def main(folder):
-    circuits = ("a", "b")
-    names = ["vdd_a", "i(vdd_a)", "i(vdd_b)"]
-    for circuit in circuits:
-        names += [f"hold_{circuit}_p", f"hold_{circuit}_n", f"ov_{circuit}",
-                  f"x{circuit}.xcore.a1_p", f"x{circuit}.xcore.a1_n",
-                  f"x{circuit}.xcore.a2_p", f"x{circuit}.xcore.a2_n"]
-    columns = measure.read_wrdata(Path(folder) / "startup.dat", vectors=names)
+def startup_time(name, release, initial):
+    trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
+    body = wholechip.chip("vx x 0 0", STOP, trims, save=SAVE, data=f"{name}.dat", release=release,
+                          supply=SUPPLY, extra=initial, uic=True)
+    folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
+    columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
     time = columns["time"]
-    vcm = columns["vdd_a"][-1] / 2
+    vcm = columns["vdd"][-1] / 2
     worst = 0.0
-    for circuit in circuits:
-        # supply current, averaged over each slot, within 1 % of its final value
-        edges, current = slot_average(time, -columns[f"i(vdd_{circuit})"], RAMP_END, time[-1])
-        after = edges >= RAMP_END
-        worst = max(worst, settled_after(edges[after], current[after], current[-1],
-                                         BAND * abs(current[-1])) - RAMP_END)
 
-        # output common mode of both delay blocks and the held output, within 1 % of vcm
-        for positive, negative in ((f"x{circuit}.xcore.a1_p", f"x{circuit}.xcore.a1_n"),
-                                   (f"x{circuit}.xcore.a2_p", f"x{circuit}.xcore.a2_n")):
-            edges, common = slot_average(time, (columns[positive] + columns[negative]) / 2,
-                                         RAMP_END, time[-1])
-            worst = max(worst, settled_after(edges, common, vcm, BAND * vcm) - RAMP_END)
-        fall = measure.falling_edges(time, columns[f"ov_{circuit}"], vcm)
-        fall = fall[fall + measure.READ_DELAY < time[-1]]
-        if len(fall) < 8:
-            raise measure.MeasurementError(f"out_valid of circuit {circuit} fell {len(fall)} times")
-        held = (np.interp(fall + measure.READ_DELAY, time, columns[f"hold_{circuit}_p"])
-                + np.interp(fall + measure.READ_DELAY, time, columns[f"hold_{circuit}_n"])) / 2
-        worst = max(worst, settled_after(fall, held, vcm, BAND * vcm) - RAMP_END)
+    # supply current, averaged over each slot, within 1 % of its final value
+    edges, current = slot_average(time, -columns["i(vdd)"], RAMP_END, time[-1])
+    worst = max(worst, settled_after(edges, current, current[-1], BAND * abs(current[-1])) - RAMP_END)
+
+    # output common mode of both delay blocks, slot by slot, within 1 % of vcm
+    for block in ("a1", "a2"):
+        positive, negative = f"xchip.xcore.{block}_p", f"xchip.xcore.{block}_n"
+        edges, common = slot_average(time, (columns[positive] + columns[negative]) / 2, RAMP_END, time[-1])
+        worst = max(worst, settled_after(edges, common, vcm, BAND * vcm) - RAMP_END)
+
+    # the accumulator's output common mode as out_valid falls
+    fall = measure.falling_edges(time, columns["ov"], vcm)
+    if len(fall) < 8:
+        raise measure.MeasurementError(f"out_valid fell {len(fall)} times in {name}")
+    common = (np.interp(fall, time, columns["out_p"]) + np.interp(fall, time, columns["out_n"])) / 2
+    worst = max(worst, settled_after(fall, common, vcm, BAND * vcm) - RAMP_END)
+    return worst
+
+
+def main():
+    worst = max(startup_time(name, release, initial) for name, release, initial in CASES)
     print(f"startup_us = {worst * 1e6:.3f}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    try:
+        main()
+    except (wholechip.SimulationError, measure.MeasurementError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -9,9 +9,9 @@ vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_src rst_n 1k
 vcm_dac cm 0 {vdd/2}
 
-* the tone plan: 50 kHz from 2 us, 25 kHz from 42 us, 5 kHz from 90 us, each from a zero crossing
-bx x 0 v = '0.5 * (time < 42u ? (time > 2u ? sin(6.283185307 * 50k * (time - 2u)) : 0)
-+ : (time < 90u ? sin(6.283185307 * 25k * (time - 42u)) : sin(6.283185307 * 5k * (time - 90u))))'
+* the tone plan: 25 kHz from 2 us, 50 kHz from 30 us, 5 kHz from 48 us, each from a zero crossing
+bx x 0 v = '0.5 * (time < 30u ? (time > 2u ? sin(6.283185307 * 25k * (time - 2u)) : 0)
++ : (time < 48u ? sin(6.283185307 * 50k * (time - 30u)) : sin(6.283185307 * 5k * (time - 48u))))'
 xdac x dac_load in_p in_n cm 0 bench_dac
 
 * mid-code trims
@@ -33,7 +33,7 @@ xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
 
 .control
 save v(hold_p) v(hold_n) v(ov)
-tran 1n 138u 0 2n
+tran 1n 76.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata tones.dat v(hold_p) v(hold_n) v(ov)

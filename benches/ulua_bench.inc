@@ -39,17 +39,11 @@ rn dn in_n 500
 .model bench_dac_switch sw vt=0.8 vh=0.05 ron=1k roff=1e12
 .ends
 
-* the next stage: 1 pF a side that tracks while out_valid is high; the common bottom plate
-* opens first, so the charge that the top switches inject afterwards leaves the
-* differential held value alone
+* the next stage: 1 pF a side that tracks while out_valid is high
 .subckt bench_next_stage out_p out_n ov hold_p hold_n vdd vss
-xinv1 ov vss vss vdd vdd ov_b sky130_fd_sc_hd__inv_1
-xinv2 ov_b vss vss vdd vdd ov_late_b sky130_fd_sc_hd__inv_1
-xinv3 ov_late_b vss vss vdd vdd ov_late sky130_fd_sc_hd__inv_1
-xbottom bottom vss ov ov_b vdd vss ulua_tg m=2
-xsp out_p hold_p ov_late ov_late_b vdd vss ulua_tg m=2
-xsn out_n hold_n ov_late ov_late_b vdd vss ulua_tg m=2
-xcp hold_p bottom sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
-xcn hold_n bottom sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
-cbottom bottom vss 50f
+xinv ov vss vss vdd vdd ov_b sky130_fd_sc_hd__inv_2
+xsp out_p hold_p ov ov_b vdd vss ulua_tg m=2
+xsn out_n hold_n ov ov_b vdd vss ulua_tg m=2
+xcp hold_p vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
+xcn hold_n vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 .ends

@@ -35,6 +35,13 @@ def header(temp=None, vdd=None):
     return text
 
 
+def header_value(name):
+    match = re.search(rf"^\.param {name}=(\S+)$", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.MULTILINE)
+    if not match:
+        raise SimulationError(f"the corner's header sets no {name}")
+    return float(match.group(1))
+
+
 def run(name, body, temp=None, vdd=None, outputs=()):
     """Write and run one deck in the bench's folder; fail on any ngspice error or missing output."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -76,18 +83,20 @@ def trim_pins(gain_pins, offset_pins):
 
 
 def held(folder, name):
-    return measure.held_samples(measure.read_wrdata(Path(folder) / name))
+    return measure.held_samples(measure.read_wrdata(Path(folder) / name), delay=measure.AT_FALLING_EDGE)
 
 
-def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat"):
-    """One circuit released at 1 us: supply, 10 uA reference, 32 MHz clock, the DAC on x, the next stage."""
-    vectors = " ".join(f"v({name})" for name in save)
+def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat", tick=31.25e-9,
+         release=1e-6, supply="vdd vdd 0 {vdd}", extra="", uic=False):
+    """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage."""
+    vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in save)
+    high = tick / 2 - 1e-9
     return "\n".join([
-        "vdd vdd 0 {vdd}",
+        supply,
         "iref vdd iref 10u",
-        "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n {high:.6g} {tick:.6g})",
         "rclk clk_src clk 50",
-        "vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})",
+        f"vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {{vdd}})",
         "rrst rst_src rst_n 1k",
         "vcm_dac cm 0 {vdd/2}",
         x_source,
@@ -97,9 +106,10 @@ def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat"
         "+ gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0",
         "+ offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0 bench_chip",
         "xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage",
+        extra,
         ".control",
         f"save {vectors}",
-        f"tran 1n {stop} 0 2n",
+        f"tran 1n {stop} 0 {2 * tick / 31.25e-9:.6g}n" + (" uic" if uic else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {vectors}",

@@ -7,6 +7,9 @@ from ulua import prototype
 
 HOLD_VECTORS = ("hold_p", "hold_n", "ov")
 READ_DELAY = 80e-9
+# the next stage's own sample: its voltage as out_valid falls, before its switch lets go
+# of its channel charge, which a plain transmission gate turns into about 1 % of gain
+AT_FALLING_EDGE = -1e-9
 HARMONICS = (2, 3, 4, 5)
 
 

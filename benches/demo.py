@@ -1,0 +1,69 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ulua import measure, prototype
+import wholechip
+
+INPUT_AMPLITUDE = 0.5
+TONE = "bx x 0 v = '0.5 * (time > 2u ? sin(6.283185307 * 25k * (time - 2u)) : 0)'"
+WINDOW = (10e-6, 50e-6)
+FOLDER = wholechip.ROOT / "build" / "demo"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+# the typical corner as plain ngspice sees it, without the sign-off tool
+HEADER = f""".lib {KIT}/libs.tech/combined/sky130.lib.spice tt
+.option seed=1 reltol=1e-3
+.temp 27
+.param vdd=1.8
+"""
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    (FOLDER / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (FOLDER / "header.spice").write_text(HEADER)
+    cells = [(wholechip.ROOT / "build" / "xschem" / f"{leaf}.spice").read_text()
+             for leaf in ("ulua_tg", "ulua_acc_array", "ulua_ota", "ulua_cmfb", "ulua_bias")]
+    cells.append(f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    (FOLDER / "cells.spice").write_text("\n".join(cells))
+    os.environ.update(SIGNOFF_DIR=str(FOLDER), SIGNOFF_HEADER=str(FOLDER / "header.spice"),
+                      SIGNOFF_NETLIST=str(FOLDER / "cells.spice"))
+
+    body = wholechip.chip(TONE, "50.2u", wholechip.trim_pins(0b10000, 0))
+    samples = wholechip.held(wholechip.run("demo", body, outputs=("held.dat",)), "held.dat")
+    fit = measure.fit_tone(samples.edge, samples.value, 25e3, start=WINDOW[0], stop=WINDOW[1])
+    print(f"gain against the prototype = {measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, 25e3):.3f} dB")
+    print(f"image at 475 kHz = {measure.image_dbc(fit):.1f} dBc")
+    print(f"THD = {measure.thd_dbc(fit):.1f} dBc")
+    plot(samples, fit, FOLDER / "tone_25k.png")
+
+
+def plot(samples, fit, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    inside = (samples.edge >= WINDOW[0]) & (samples.edge <= WINDOW[1])
+    time = samples.edge[inside]
+    ideal = fit.dc + INPUT_AMPLITUDE * prototype.normalised_gain(25e3) * np.cos(
+        2 * np.pi * 25e3 * time + fit.phase)
+    figure, axes = pyplot.subplots(figsize=(6, 3.2))
+    axes.step(time * 1e6, samples.value[inside], where="post", label="held output")
+    axes.plot(time * 1e6, ideal, ":", label="prototype")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("out_p - out_n (V)")
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    print(f"plot written to {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (wholechip.SimulationError, measure.MeasurementError) as error:
+        print(f"demo: {error}", file=sys.stderr)
+        sys.exit(1)
