@@ -6,7 +6,8 @@
 
 .subckt ulua_seq_cosim clk rst_n dac_load out_valid acc_rst acc_xfer ota_rst cm1 cm2
 + in_smp in_top adb1_smp_a adb1_top_a adb1_smp_b adb1_top_b adb1_flip_a adb1_flip_b
-+ adb2_smp_a adb2_top_a adb2_smp_b adb2_top_b adb2_flip_a adb2_flip_b smp_s_3 smp_s_2
++ adb2_smp_a adb2_top_a adb2_smp_b adb2_top_b adb2_flip_a adb2_flip_b
++ adb1_sum_a adb1_sum_b adb2_sum_a adb2_sum_b smp_s_3 smp_s_2
 + smp_s_1 smp_s_0 top_s_3 top_s_2 top_s_1 top_s_0 dump_s_3 dump_s_2 dump_s_1 dump_s_0
 + vdd vss
 
@@ -23,7 +24,8 @@ ain [clk_unit rst_n_unit] [clk_d rst_n_d] seq_in_bridge
 aseq [clk_d rst_n_d] [ dac_load_d out_valid_d acc_rst_d acc_xfer_d ota_rst_d cm1_d cm2_d
 + in_smp_d in_top_d adb1_smp_a_d adb1_top_a_d adb1_smp_b_d adb1_top_b_d adb1_flip_a_d
 + adb1_flip_b_d adb2_smp_a_d adb2_top_a_d adb2_smp_b_d adb2_top_b_d adb2_flip_a_d
-+ adb2_flip_b_d smp_s_3_d smp_s_2_d smp_s_1_d smp_s_0_d top_s_3_d top_s_2_d top_s_1_d
++ adb2_flip_b_d adb1_sum_a_d adb1_sum_b_d adb2_sum_a_d adb2_sum_b_d
++ smp_s_3_d smp_s_2_d smp_s_1_d smp_s_0_d top_s_3_d top_s_2_d top_s_1_d
 + top_s_0_d dump_s_3_d dump_s_2_d dump_s_1_d dump_s_0_d ]
 + seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=[{seq_vvp}] delay=1n
@@ -32,12 +34,14 @@ aseq [clk_d rst_n_d] [ dac_load_d out_valid_d acc_rst_d acc_xfer_d ota_rst_d cm1
 aout [ dac_load_d out_valid_d acc_rst_d acc_xfer_d ota_rst_d cm1_d cm2_d in_smp_d
 + in_top_d adb1_smp_a_d adb1_top_a_d adb1_smp_b_d adb1_top_b_d adb1_flip_a_d
 + adb1_flip_b_d adb2_smp_a_d adb2_top_a_d adb2_smp_b_d adb2_top_b_d adb2_flip_a_d
-+ adb2_flip_b_d smp_s_3_d smp_s_2_d smp_s_1_d smp_s_0_d top_s_3_d top_s_2_d top_s_1_d
++ adb2_flip_b_d adb1_sum_a_d adb1_sum_b_d adb2_sum_a_d adb2_sum_b_d
++ smp_s_3_d smp_s_2_d smp_s_1_d smp_s_0_d top_s_3_d top_s_2_d top_s_1_d
 + top_s_0_d dump_s_3_d dump_s_2_d dump_s_1_d dump_s_0_d ]
 + [ dac_load_unit out_valid_unit acc_rst_unit acc_xfer_unit ota_rst_unit cm1_unit
 + cm2_unit in_smp_unit in_top_unit adb1_smp_a_unit adb1_top_a_unit adb1_smp_b_unit
 + adb1_top_b_unit adb1_flip_a_unit adb1_flip_b_unit adb2_smp_a_unit adb2_top_a_unit
-+ adb2_smp_b_unit adb2_top_b_unit adb2_flip_a_unit adb2_flip_b_unit smp_s_3_unit
++ adb2_smp_b_unit adb2_top_b_unit adb2_flip_a_unit adb2_flip_b_unit
++ adb1_sum_a_unit adb1_sum_b_unit adb2_sum_a_unit adb2_sum_b_unit smp_s_3_unit
 + smp_s_2_unit smp_s_1_unit smp_s_0_unit top_s_3_unit top_s_2_unit top_s_1_unit
 + top_s_0_unit dump_s_3_unit dump_s_2_unit dump_s_1_unit dump_s_0_unit ]
 + seq_out_bridge
@@ -65,6 +69,10 @@ badb2_smp_b adb2_smp_b vss v = v(adb2_smp_b_unit) * v(vdd, vss)
 badb2_top_b adb2_top_b vss v = v(adb2_top_b_unit) * v(vdd, vss)
 badb2_flip_a adb2_flip_a vss v = v(adb2_flip_a_unit) * v(vdd, vss)
 badb2_flip_b adb2_flip_b vss v = v(adb2_flip_b_unit) * v(vdd, vss)
+badb1_sum_a adb1_sum_a vss v = v(adb1_sum_a_unit) * v(vdd, vss)
+badb1_sum_b adb1_sum_b vss v = v(adb1_sum_b_unit) * v(vdd, vss)
+badb2_sum_a adb2_sum_a vss v = v(adb2_sum_a_unit) * v(vdd, vss)
+badb2_sum_b adb2_sum_b vss v = v(adb2_sum_b_unit) * v(vdd, vss)
 bsmp_s_3 smp_s_3 vss v = v(smp_s_3_unit) * v(vdd, vss)
 bsmp_s_2 smp_s_2 vss v = v(smp_s_2_unit) * v(vdd, vss)
 bsmp_s_1 smp_s_1 vss v = v(smp_s_1_unit) * v(vdd, vss)

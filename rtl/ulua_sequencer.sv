@@ -24,17 +24,22 @@ module ulua_sequencer (
     output logic       adb2_top_b,
     output logic       adb2_flip_a,
     output logic       adb2_flip_b,
+    output logic       adb1_sum_a,
+    output logic       adb1_sum_b,
+    output logic       adb2_sum_a,
+    output logic       adb2_sum_b,
     output logic [3:0] smp_s,
     output logic [3:0] top_s,
     output logic [3:0] dump_s
 );
 
-  localparam logic [32:0] RESET_PHASES = {
+  localparam logic [36:0] RESET_PHASES = {
     7'b0010110,  // dac_load to cm2
     6'b000000,   // input and adb1 sampling
     2'b11,       // adb1 flips
     4'b0000,     // adb2 sampling
     2'b11,       // adb2 flips
+    4'b1111,     // summing-side flips
     12'h00f      // smp_s, top_s, dump_s
   };
 
@@ -43,8 +48,8 @@ module ulua_sequencer (
   logic [3:0] tick;
   logic [1:0] slot;
   logic       parity;
-  logic [32:0] phases;
-  logic [32:0] phases_next;
+  logic [36:0] phases;
+  logic [36:0] phases_next;
 
   // release synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -84,6 +89,12 @@ module ulua_sequencer (
   assign adb2_flip_a_next = parity ? slot >= 2'd2 || (slot == 2'd1 && tick != 4'd0) : slot == 2'd0;
   assign adb2_flip_b_next = parity ? slot == 2'd0 : slot >= 2'd2 || (slot == 2'd1 && tick != 4'd0);
 
+  // the summing side of a flip lets go one tick before the output side, so the charge
+  // that the output-side switch releases cannot reach the summing node
+  logic adb1_last_tick, adb2_last_tick;
+  assign adb1_last_tick = slot == 2'd2 && tick == 4'd15;
+  assign adb2_last_tick = slot == 2'd0 && tick == 4'd15;
+
   // in port order
   assign phases_next = {
     slot == 2'd0 && tick == 4'd0,
@@ -107,6 +118,10 @@ module ulua_sequencer (
     adb2_top_next & parity,
     adb2_flip_a_next,
     adb2_flip_b_next,
+    adb1_flip_a_next & ~adb1_last_tick,
+    adb1_flip_b_next & ~adb1_last_tick,
+    adb2_flip_a_next & ~adb2_last_tick,
+    adb2_flip_b_next & ~adb2_last_tick,
     slot_hot & {4{smp_ticks}},
     slot_hot & {4{top_ticks}},
     slot_hot & {4{dump_ticks}}
@@ -123,6 +138,7 @@ module ulua_sequencer (
           adb1_flip_a, adb1_flip_b,
           adb2_smp_a, adb2_top_a, adb2_smp_b, adb2_top_b,
           adb2_flip_a, adb2_flip_b,
+          adb1_sum_a, adb1_sum_b, adb2_sum_a, adb2_sum_b,
           smp_s, top_s, dump_s} = phases;
 
 endmodule

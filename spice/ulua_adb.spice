@@ -2,7 +2,8 @@
 
 .subckt ulua_adb in_p in_n out_p out_n
 + smp_a smp_a_b top_a top_a_b smp_b smp_b_b top_b top_b_b
-+ flip_a flip_a_b flip_b flip_b_b ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
++ flip_a flip_a_b flip_b flip_b_b sum_a sum_a_b sum_b sum_b_b
++ ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
 + vbp vbn cmref vcm vcmi vdd vss
 + wc=22.21 nc=2 ms=4 mf=4 cadd=1000
 
@@ -26,15 +27,17 @@ xta_n ta_n vcmi top_a top_a_b vdd vss ulua_tg m={ms}
 xtb_p tb_p vcmi top_b top_b_b vdd vss ulua_tg m={ms}
 xtb_n tb_n vcmi top_b top_b_b vdd vss ulua_tg m={ms}
 
-* flip into the loop
+* flip into the loop; the summing side (sum_a, sum_b) lets go a tick before the output
+* side, because the output-side switch releases a charge that follows the old sample
+* and would otherwise land on the summing node
 xfao_p ba_p out_p flip_a flip_a_b vdd vss ulua_tg m={mf}
-xfai_p ta_p sum_p flip_a flip_a_b vdd vss ulua_tg m={mf}
+xfai_p ta_p sum_p sum_a sum_a_b vdd vss ulua_tg m={mf}
 xfao_n ba_n out_n flip_a flip_a_b vdd vss ulua_tg m={mf}
-xfai_n ta_n sum_n flip_a flip_a_b vdd vss ulua_tg m={mf}
+xfai_n ta_n sum_n sum_a sum_a_b vdd vss ulua_tg m={mf}
 xfbo_p bb_p out_p flip_b flip_b_b vdd vss ulua_tg m={mf}
-xfbi_p tb_p sum_p flip_b flip_b_b vdd vss ulua_tg m={mf}
+xfbi_p tb_p sum_p sum_b sum_b_b vdd vss ulua_tg m={mf}
 xfbo_n bb_n out_n flip_b flip_b_b vdd vss ulua_tg m={mf}
-xfbi_n tb_n sum_n flip_b flip_b_b vdd vss ulua_tg m={mf}
+xfbi_n tb_n sum_n sum_b sum_b_b vdd vss ulua_tg m={mf}
 
 * reset state: inputs to vcmi, outputs to vcm
 xrs_p sum_p vcmi ota_rst ota_rst_b vdd vss ulua_tg

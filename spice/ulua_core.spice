@@ -13,6 +13,7 @@ xbuf x_b vss vss vdd vdd x sky130_fd_sc_hd__inv_1
 + q_dac_load q_out_valid q_acc_rst q_acc_xfer q_ota_rst q_cm1 q_cm2 q_in_smp q_in_top
 + q_adb1_smp_a q_adb1_top_a q_adb1_smp_b q_adb1_top_b q_adb1_flip_a q_adb1_flip_b
 + q_adb2_smp_a q_adb2_top_a q_adb2_smp_b q_adb2_top_b q_adb2_flip_a q_adb2_flip_b
++ q_adb1_sum_a q_adb1_sum_b q_adb2_sum_a q_adb2_sum_b
 + q_smp_s3 q_smp_s2 q_smp_s1 q_smp_s0 q_top_s3 q_top_s2 q_top_s1 q_top_s0
 + q_dump_s3 q_dump_s2 q_dump_s1 q_dump_s0
 
@@ -42,6 +43,10 @@ xp_a2sb q_adb2_smp_b adb2_smp_b adb2_smp_b_b vdd vss ulua_phase
 xp_a2tb q_adb2_top_b adb2_top_b adb2_top_b_b vdd vss ulua_phase
 xp_a2fa q_adb2_flip_a adb2_flip_a adb2_flip_a_b vdd vss ulua_phase
 xp_a2fb q_adb2_flip_b adb2_flip_b adb2_flip_b_b vdd vss ulua_phase
+xp_a1ia q_adb1_sum_a adb1_sum_a adb1_sum_a_b vdd vss ulua_phase
+xp_a1ib q_adb1_sum_b adb1_sum_b adb1_sum_b_b vdd vss ulua_phase
+xp_a2ia q_adb2_sum_a adb2_sum_a adb2_sum_a_b vdd vss ulua_phase
+xp_a2ib q_adb2_sum_b adb2_sum_b adb2_sum_b_b vdd vss ulua_phase
 xp_smp_s3 q_smp_s3 smp_s3 smp_s3_b vdd vss ulua_phase
 xp_smp_s2 q_smp_s2 smp_s2 smp_s2_b vdd vss ulua_phase
 xp_smp_s1 q_smp_s1 smp_s1 smp_s1_b vdd vss ulua_phase
@@ -58,13 +63,15 @@ xp_dump_s0 q_dump_s0 dump_s0 dump_s0_b vdd vss ulua_phase
 * first delay block: 2 pF a side, so its noise reaches the output through at most 1.1 of tap weight
 xadb1 in_p in_n a1_p a1_n
 + adb1_smp_a adb1_smp_a_b adb1_top_a adb1_top_a_b adb1_smp_b adb1_smp_b_b adb1_top_b adb1_top_b_b
-+ adb1_flip_a adb1_flip_a_b adb1_flip_b adb1_flip_b_b ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
++ adb1_flip_a adb1_flip_a_b adb1_flip_b adb1_flip_b_b adb1_sum_a adb1_sum_a_b adb1_sum_b adb1_sum_b_b
++ ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
 + vbp vbn cmref vcm vcmi vdd vss ulua_adb wc=22.21 nc=2 ms=4 mf=4 cadd=1000
 
 * second delay block: 0.5 pF a side, read only by taps of 3/48 at most
 xadb2 a1_p a1_n a2_p a2_n
 + adb2_smp_a adb2_smp_a_b adb2_top_a adb2_top_a_b adb2_smp_b adb2_smp_b_b adb2_top_b adb2_top_b_b
-+ adb2_flip_a adb2_flip_a_b adb2_flip_b adb2_flip_b_b ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
++ adb2_flip_a adb2_flip_a_b adb2_flip_b adb2_flip_b_b adb2_sum_a adb2_sum_a_b adb2_sum_b adb2_sum_b_b
++ ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
 + vbp vbn cmref vcm vcmi vdd vss ulua_adb wc=15.66 nc=1 ms=1 mf=2 cadd=200
 
 xacc in_p in_n a1_p a1_n a2_p a2_n out_p out_n

@@ -6,6 +6,7 @@
 xseq clk rst_n q_dac_load q_out_valid q_acc_rst q_acc_xfer q_ota_rst q_cm1 q_cm2 q_in_smp q_in_top
 + q_adb1_smp_a q_adb1_top_a q_adb1_smp_b q_adb1_top_b q_adb1_flip_a q_adb1_flip_b
 + q_adb2_smp_a q_adb2_top_a q_adb2_smp_b q_adb2_top_b q_adb2_flip_a q_adb2_flip_b
++ q_adb1_sum_a q_adb1_sum_b q_adb2_sum_a q_adb2_sum_b
 + q_smp_s3 q_smp_s2 q_smp_s1 q_smp_s0 q_top_s3 q_top_s2 q_top_s1 q_top_s0
 + q_dump_s3 q_dump_s2 q_dump_s1 q_dump_s0 vdd vss ulua_sequencer
 xcore vdd vss iref in_p in_n out_p out_n out_valid dac_load vcm
@@ -14,6 +15,7 @@ xcore vdd vss iref in_p in_n out_p out_n out_valid dac_load vcm
 + q_dac_load q_out_valid q_acc_rst q_acc_xfer q_ota_rst q_cm1 q_cm2 q_in_smp q_in_top
 + q_adb1_smp_a q_adb1_top_a q_adb1_smp_b q_adb1_top_b q_adb1_flip_a q_adb1_flip_b
 + q_adb2_smp_a q_adb2_top_a q_adb2_smp_b q_adb2_top_b q_adb2_flip_a q_adb2_flip_b
++ q_adb1_sum_a q_adb1_sum_b q_adb2_sum_a q_adb2_sum_b
 + q_smp_s3 q_smp_s2 q_smp_s1 q_smp_s0 q_top_s3 q_top_s2 q_top_s1 q_top_s0
 + q_dump_s3 q_dump_s2 q_dump_s1 q_dump_s0 ulua_core
 .ends

@@ -90,13 +90,25 @@ def test_flip_hand_over(block, first, last):
         (p, first[1], 0) for p in range(4)]
 
 
+@pytest.mark.parametrize("block, flip_slot", [("adb1", 3), ("adb2", 1)])
+def test_summing_side_lets_go_one_tick_before_the_output_side(block, flip_slot):
+    for side in "ab":
+        flip = schedule.SCHEDULE[f"{block}_flip_{side}"]
+        summing = schedule.SCHEDULE[f"{block}_sum_{side}"]
+        assert not np.any(summing & ~flip)
+        only_flip = [schedule.position(t) for t in np.flatnonzero(flip & ~summing)]
+        assert [(slot, tick) for _, slot, tick in only_flip] == [((flip_slot - 1) % 4, 15)]
+
+
 def test_pairs_that_share_a_node_never_meet():
     pairs = [("acc_rst", "acc_xfer"), ("acc_rst", "out_valid"), ("cm1", "cm2"),
-             ("adb1_flip_a", "adb1_flip_b"), ("adb2_flip_a", "adb2_flip_b")]
+             ("adb1_flip_a", "adb1_flip_b"), ("adb2_flip_a", "adb2_flip_b"),
+             ("adb1_sum_a", "adb1_sum_b"), ("adb2_sum_a", "adb2_sum_b")]
     for block in ("adb1", "adb2"):
         for side in "ab":
             pairs += [(f"{block}_smp_{side}", f"{block}_flip_{side}"),
-                      (f"{block}_top_{side}", f"{block}_flip_{side}")]
+                      (f"{block}_top_{side}", f"{block}_flip_{side}"),
+                      (f"{block}_top_{side}", f"{block}_sum_{side}")]
     for tap in schedule.TAPS:
         pairs += [(switch, tap.dump_switch) for switch in tap.sample_switches]
         pairs.append(("acc_rst", tap.dump_switch))
@@ -113,7 +125,8 @@ def test_gap_sees_an_overlap_and_a_touch():
 
 def test_reset_state():
     high = {"ota_rst", "acc_rst", "cm1", "adb1_flip_a", "adb1_flip_b", "adb2_flip_a",
-            "adb2_flip_b", "dump_s[0]", "dump_s[1]", "dump_s[2]", "dump_s[3]"}
+            "adb2_flip_b", "adb1_sum_a", "adb1_sum_b", "adb2_sum_a", "adb2_sum_b",
+            "dump_s[0]", "dump_s[1]", "dump_s[2]", "dump_s[3]"}
     assert set(schedule.SCHEDULE) == set(schedule.RESET_STATE)
     for name in schedule.SCHEDULE:
         assert schedule.level(name, -1) == (name in high), name

@@ -51,6 +51,10 @@ SPANS = {
     "adb2_top_b": _slots(1, 13, slots=[2], periods=[1]),
     "adb2_flip_a": [(tick_of(1, 1, 1), tick_of(2, 0, 15))],
     "adb2_flip_b": [(tick_of(0, 1, 1), tick_of(1, 0, 15))],
+    "adb1_sum_a": [(tick_of(0, 3, 1), tick_of(1, 2, 14))],
+    "adb1_sum_b": [(tick_of(1, 3, 1), tick_of(2, 2, 14))],
+    "adb2_sum_a": [(tick_of(1, 1, 1), tick_of(2, 0, 14))],
+    "adb2_sum_b": [(tick_of(0, 1, 1), tick_of(1, 0, 14))],
     **{f"smp_s[{slot}]": _slots(1, 14, slots=[slot]) for slot in range(SLOTS_PER_PERIOD)},
     **{f"top_s[{slot}]": _slots(1, 13, slots=[slot]) for slot in range(SLOTS_PER_PERIOD)},
     **{f"dump_s[{slot}]": _slots(4, 15, slots=[slot]) for slot in range(SLOTS_PER_PERIOD)},
@@ -64,6 +68,10 @@ RESET_STATE = {name: 0 for name in SPANS} | {
     "adb1_flip_b": 1,
     "adb2_flip_a": 1,
     "adb2_flip_b": 1,
+    "adb1_sum_a": 1,
+    "adb1_sum_b": 1,
+    "adb2_sum_a": 1,
+    "adb2_sum_b": 1,
     **{f"dump_s[{slot}]": 1 for slot in range(SLOTS_PER_PERIOD)},
 }
 

@@ -3,7 +3,7 @@
 module ulua_sequencer_tb;
 
   localparam realtime HALF_PERIOD = 15.625;
-  localparam int PHASE_COUNT = 33;
+  localparam int PHASE_COUNT = 37;
   localparam int FIRST_RUN_CYCLES = 7 * 64 + 37;
   localparam int SECOND_RUN_CYCLES = 8 * 64;
   localparam int MIN_RUN_CYCLES = 6 * 64;
@@ -22,6 +22,7 @@ module ulua_sequencer_tb;
   logic in_smp, in_top;
   logic adb1_smp_a, adb1_top_a, adb1_smp_b, adb1_top_b, adb1_flip_a, adb1_flip_b;
   logic adb2_smp_a, adb2_top_a, adb2_smp_b, adb2_top_b, adb2_flip_a, adb2_flip_b;
+  logic adb1_sum_a, adb1_sum_b, adb2_sum_a, adb2_sum_b;
   logic [3:0] smp_s, top_s, dump_s;
 
   ulua_sequencer dut (
@@ -34,6 +35,8 @@ module ulua_sequencer_tb;
     .adb2_smp_a(adb2_smp_a), .adb2_top_a(adb2_top_a),
     .adb2_smp_b(adb2_smp_b), .adb2_top_b(adb2_top_b),
     .adb2_flip_a(adb2_flip_a), .adb2_flip_b(adb2_flip_b),
+    .adb1_sum_a(adb1_sum_a), .adb1_sum_b(adb1_sum_b),
+    .adb2_sum_a(adb2_sum_a), .adb2_sum_b(adb2_sum_b),
     .smp_s(smp_s), .top_s(top_s), .dump_s(dump_s)
   );
 
@@ -70,6 +73,10 @@ module ulua_sequencer_tb;
       observed[25 + s] = top_s[s];
       observed[29 + s] = dump_s[s];
     end
+    observed[33] = adb1_sum_a;
+    observed[34] = adb1_sum_b;
+    observed[35] = adb2_sum_a;
+    observed[36] = adb2_sum_b;
   end
 
   initial begin
@@ -85,6 +92,8 @@ module ulua_sequencer_tb;
       names[25 + s] = $sformatf("top_s[%0d]", s);
       names[29 + s] = $sformatf("dump_s[%0d]", s);
     end
+    names[33] = "adb1_sum_a";  names[34] = "adb1_sum_b";
+    names[35] = "adb2_sum_a";  names[36] = "adb2_sum_b";
   end
 
   // reference model of the phase table
@@ -98,13 +107,14 @@ module ulua_sequencer_tb;
   endfunction
 
   // high from tick 1 of first_slot of a period of the given parity through
-  // tick 15 of last_slot of the period after it
-  function automatic bit flip_window(int cycle, int parity, int first_slot, int last_slot);
+  // tick last_tick of last_slot of the period after it
+  function automatic bit flip_window(int cycle, int parity, int first_slot, int last_slot,
+                                     int last_tick = 15);
     int period = cycle / 64;
     for (int start_period = period - 2; start_period <= period; start_period++)
       if (floor_mod(start_period, 2) == parity &&
           in_range(cycle, 64 * start_period + 16 * first_slot + 1,
-                        64 * (start_period + 1) + 16 * last_slot + 15))
+                        64 * (start_period + 1) + 16 * last_slot + last_tick))
         return 1'b1;
     return 1'b0;
   endfunction
@@ -142,6 +152,10 @@ module ulua_sequencer_tb;
       expected[25 + s] = slot == s && in_range(tick, 1, 13);
       expected[29 + s] = slot == s && in_range(tick, 4, 15);
     end
+    expected[33] = flip_window(cycle, 0, 3, 2, 14);
+    expected[34] = flip_window(cycle, 1, 3, 2, 14);
+    expected[35] = flip_window(cycle, 1, 1, 0, 14);
+    expected[36] = flip_window(cycle, 0, 1, 0, 14);
     return expected;
   endfunction
 
@@ -156,6 +170,8 @@ module ulua_sequencer_tb;
     expected[20] = 1'b1;
     for (int s = 0; s < 4; s++)
       expected[29 + s] = 1'b1;
+    for (int i = 33; i < 37; i++)
+      expected[i] = 1'b1;
     return expected;
   endfunction
 

@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each entry is a failure met while building the circuit, with its cause and the fix that
+went in. Figures name the run that made them and come from the schematic unless said
+otherwise.
+
+Accumulator reset left a tenth of the last sample behind
+--------------------------------------------------------
+
+The first whole-circuit run at tt read a DC input of 0.4 V as 0.453 V, 13 % high. During
+``acc_rst`` the output switches pulled the outputs only to within 47 mV (differential) of
+vcm, and that residue on the feedback capacitor was added to the next slot. The OTA was
+open-loop with its inputs tied to vcmi, and its first-stage outputs, kicked through the
+Miller capacitors when the output was pulled, recover with a time constant of about
+240 ns, far longer than the 62 ns of the reset. The first-stage outputs ``o1p`` and
+``o1n`` are now joined by a transmission gate during ``acc_rst``. The same run then read
+0.4078 V for an expected 0.4083 V (acc-only run with 0.4 V on the first delay block, tt).
+
+The next stage's own charge injection read as 1.2 % of gain
+------------------------------------------------------------
+
+With the reset mended the held voltage was still 1.1 % high, and the accumulator output at
+the end of tick 14 was right. The error appeared when the next stage's transmission gates
+opened: their channel charge depends on the signal level, so it does not cancel between
+the two sides. A common bottom plate opened first did not help, because the held voltage
+is read, not transferred as charge. The benches therefore take the next stage's sample as
+out_valid falls, before its switch lets go (``measure.AT_FALLING_EDGE``), which is the
+value that the next stage receives, and the raw accumulator pin is never read. A real
+next stage must cancel its own injection.
+
+Four times too slow for the CPU budget
+--------------------------------------
+
+The first timed run took 41 CPU seconds per simulated microsecond at tt, against the
+3 to 5 assumed in the plan. ngspice's ``rusage`` showed about 2,200 time points and 7,000
+iterations per microsecond. Three changes brought it down:
+
+* each phase is driven by a kit ``inv_2`` (complement) and ``inv_1`` (true) instead of a
+  ``buf_4`` and an ``inv_4``, which halved the load time per iteration;
+* ``reltol`` went from 1e-4 to 1e-3, which gave the same held samples to 10 uV in a
+  0.4 V acc-only run and 25 % fewer time points;
+* decks that needed two circuits in one run became command benches with one circuit a
+  run, because two d_cosim instances of the same Icarus model cannot share a process.
+
+KLU and Gear integration were tried and made the runs slower. A digital clock source
+for the co-simulated sequencer would save another 15 to 20 % of the time points; the
+benches keep an analog clock with 1 ns edges through 50 ohm instead.
+
+One uncrossed tap moves the 25 kHz gain by only 0.24 dB
+-------------------------------------------------------
+
+Left uncrossed, any one of the 3-unit negative taps moves the prototype's 25 kHz gain by
+0.244 to 0.252 dB, inside the 0.25 dB of match_25k once the circuit's own match is added.
+The planted fault therefore leaves both negative taps of the input block (h0 and h1)
+uncrossed, which moves the gain by 0.49 dB.
+
+The prototype's image figure
+----------------------------
+
+``ulua.prototype`` gives the 475 kHz image of a 25 kHz tone at -50.07 dB, not the
+-50.9 dB quoted in the plan. The ripple (0.078 dB) and attenuation (36.53 dB at the
+450 kHz edge) agree.
