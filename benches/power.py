@@ -8,18 +8,18 @@ import wholechip
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TONE = "bx x 0 v = '0.5 * sin(6.283185307 * 25k * time)'"
-WINDOW = (3.0e-6, 5.0e-6)
-STOP = "5.05u"
+WINDOW = (4.5e-6, 6.5e-6)
+STOP = "6.55u"
 
 # the same circuit twice: once with the synthesised sequencer as transistors, for the
 # total, and once with the RTL through d_cosim, which draws nothing, for the analog part
 INTERP = """.include {root}/build/seq/ulua_sequencer.spice
 .include {root}/spice/ulua_interp.spice
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 1u {{vdd}})
 iref vdd iref 10u
 vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n 14.625n 31.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
+vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
 rrst rst_src rst_n 1k
 vcm_dac cm 0 {{vdd/2}}
 {tone}

@@ -14,14 +14,14 @@ SAVE = ("hold_p", "hold_n", "ov", "xchip.xcore.a1_p", "xchip.xcore.a1_n",
 
 
 def run(name, tick):
-    """Three periods at +0.5 V, three at -0.5 V, then +0.5 V, all times scaled with the clock."""
+    """Three periods at +0.5 V, three at -0.5 V, then +0.5 V, scaled with the clock from release."""
     scale = tick / FAST_TICK
-    times = [t * scale for t in (7e-6, 13e-6)]
+    times = [wholechip.RELEASE + t * scale for t in (6e-6, 12e-6)]
     x_source = (f"vx x 0 pwl(0 0.5 {times[0]:.6g} 0.5 {times[0] + 10e-9:.6g} -0.5 "
                 f"{times[1]:.6g} -0.5 {times[1] + 10e-9:.6g} 0.5)")
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
-    body = wholechip.chip(x_source, f"{15e-6 * scale:.6g}", trims, save=SAVE, data=f"{name}.dat",
-                          tick=tick, release=1e-6 * scale)
+    body = wholechip.chip(x_source, f"{wholechip.RELEASE + 14e-6 * scale:.6g}", trims, save=SAVE,
+                          data=f"{name}.dat", tick=tick)
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
     edges = measure.falling_edges(columns["time"], columns["ov"], measure.logic_high(columns["ov"]) / 2)

@@ -1,17 +1,18 @@
 * speed: the whole circuit for 10 us after release, timed by the caller
 .include "$ROOT/benches/ulua_bench.inc"
 
-vdd vdd 0 {vdd}
+* the supply ramps up over 1 us and the circuit leaves reset at 2.5 us
+vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 10u
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
+vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rrst rst_src rst_n 1k
 vcm_dac cm 0 {vdd/2}
 
-* the tone plan: 25 kHz from 2 us, 50 kHz from 30 us, 5 kHz from 48 us, each from a zero crossing
-bx x 0 v = '0.5 * (time < 30u ? (time > 2u ? sin(6.283185307 * 25k * (time - 2u)) : 0)
-+ : (time < 48u ? sin(6.283185307 * 50k * (time - 30u)) : sin(6.283185307 * 5k * (time - 48u))))'
+* the tone plan: 25 kHz from 3.5 us, 50 kHz from 31.5 us, 5 kHz from 49.5 us, each from a zero crossing
+bx x 0 v = '0.5 * (time < 31.5u ? (time > 3.5u ? sin(6.283185307 * 25k * (time - 3.5u)) : 0)
++ : (time < 49.5u ? sin(6.283185307 * 50k * (time - 31.5u)) : sin(6.283185307 * 5k * (time - 49.5u))))'
 xdac x dac_load in_p in_n cm 0 bench_dac
 
 * mid-code trims
@@ -33,7 +34,7 @@ xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
 
 .control
 save v(hold_p) v(hold_n) v(ov)
-tran 1n 11u 0 2n
+tran 1n 12.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata speed.dat v(hold_p) v(hold_n) v(ov)

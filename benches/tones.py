@@ -6,12 +6,12 @@ from ulua import measure
 
 INPUT_AMPLITUDE = 0.5
 
-# frequency, figure and fitting window; the deck changes tone at 30 and 48 us, and the
+# frequency, figure and fitting window; the deck changes tone at 31.5 and 49.5 us, and the
 # FIR forgets the previous tone within 8 us
 PLAN = (
-    (25e3, "match_25k_db", 10e-6, 30e-6),
-    (50e3, "match_50k_db", 38e-6, 48e-6),
-    (5e3, "match_5k_db", 56e-6, 76e-6),
+    (25e3, "match_25k_db", 11.5e-6, 31.5e-6),
+    (50e3, "match_50k_db", 39.5e-6, 49.5e-6),
+    (5e3, "match_5k_db", 57.5e-6, 77.5e-6),
 )
 
 

@@ -8,12 +8,12 @@ INPUT_AMPLITUDE = 0.5
 TEST_TEMP = 27
 TEST_VDD = 1.8
 
-# 25 kHz from 2 us, 50 kHz from 50 us, 5 kHz from 78 us, each from a zero crossing;
+# 25 kHz from 3.5 us, 50 kHz from 51.5 us, 5 kHz from 79.5 us, each from a zero crossing;
 # a window opens 8 us after its tone starts, once the FIR holds only that tone
-TONES = ("bx x 0 v = '0.5 * (time < 50u ? (time > 2u ? sin(6.283185307 * 25k * (time - 2u)) : 0)\n"
-         "+ : (time < 78u ? sin(6.283185307 * 50k * (time - 50u)) : sin(6.283185307 * 5k * (time - 78u))))'")
-TONES_STOP = "118.2u"
-WINDOWS = {25e3: (10e-6, 50e-6), 50e3: (58e-6, 78e-6), 5e3: (86e-6, 118e-6)}
+TONES = ("bx x 0 v = '0.5 * (time < 51.5u ? (time > 3.5u ? sin(6.283185307 * 25k * (time - 3.5u)) : 0)\n"
+         "+ : (time < 79.5u ? sin(6.283185307 * 50k * (time - 51.5u)) : sin(6.283185307 * 5k * (time - 79.5u))))'")
+TONES_STOP = "119.7u"
+WINDOWS = {25e3: (11.5e-6, 51.5e-6), 50e3: (59.5e-6, 79.5e-6), 5e3: (87.5e-6, 119.5e-6)}
 
 
 def main():

@@ -86,8 +86,13 @@ def held(folder, name):
     return measure.held_samples(measure.read_wrdata(Path(folder) / name), delay=measure.AT_FALLING_EDGE)
 
 
+# the supply ramps up over 1 us and the circuit leaves reset at 2.5 us, once its bias has settled
+RELEASE = 2.5e-6
+SUPPLY = "vdd vdd 0 pwl(0 0 1u {vdd})"
+
+
 def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat", tick=31.25e-9,
-         release=1e-6, supply="vdd vdd 0 {vdd}", extra="", uic=False):
+         release=RELEASE, supply=SUPPLY, extra="", uic=False):
     """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage."""
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in save)
     high = tick / 2 - 1e-9
@@ -124,15 +129,15 @@ def window_mean(samples, start, stop, least=3):
     return float(samples.value[inside].mean())
 
 
-# one pair of swapped-sign DC inputs: +v_dc until 10 us, then -v_dc; each window starts once
-# the FIR has forgotten the other level
-PAIR_PLUS = (5.5e-6, 11.0e-6)
-PAIR_MINUS = (15.5e-6, 17.5e-6)
-PAIR_STOP = "17.7u"
+# one pair of swapped-sign DC inputs: +v_dc until 11.5 us, then -v_dc; each window starts
+# once the FIR has forgotten the other level
+PAIR_PLUS = (7.0e-6, 12.5e-6)
+PAIR_MINUS = (17.0e-6, 19.0e-6)
+PAIR_STOP = "19.2u"
 
 
 def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None):
-    x_source = f"vx x 0 pwl(0 {v_dc} 10u {v_dc} 10.01u {-v_dc})"
+    x_source = f"vx x 0 pwl(0 {v_dc} 11.5u {v_dc} 11.51u {-v_dc})"
     folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins)),
                  temp=temp, vdd=vdd, outputs=("held.dat",))
     samples = held(folder, "held.dat")
