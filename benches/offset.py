@@ -27,28 +27,22 @@ def pins_over_time(settings):
 
 
 def main():
-    count = iter(range(100))
-
-    def measure_at_test(gain_pins, offset_pins):
-        return wholechip.measure_pair(f"pair{next(count)}", V_DC, gain_pins, offset_pins,
-                                      temp=TEST_TEMP, vdd=TEST_VDD)
-
-    result = trim.trim(measure_at_test, lambda gain_pins, offset_pins: None, V_DC)
-    print(f"trim_offset_code = {result.offset_code}")
-    print(f"trim_accepted = {int(result.accepted)}")
+    gain_code, offset_code = wholechip.trim_at_test(V_DC, TEST_TEMP, TEST_VDD)
+    print(f"trim_offset_code = {offset_code}")
 
     # mid-code, trimmed, and trimmed with the offset code moved by STEP_CODES towards zero
-    stepped = result.offset_code - STEP_CODES if result.offset_code >= 0 else result.offset_code + STEP_CODES
+    stepped = offset_code - STEP_CODES if offset_code >= 0 else offset_code + STEP_CODES
+    gain_pins = trim.encode_gain_code(gain_code)
     settings = [(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0)),
-                (result.gain_pins, result.offset_pins),
-                (result.gain_pins, trim.encode_offset_code(stepped))]
+                (gain_pins, trim.encode_offset_code(offset_code)),
+                (gain_pins, trim.encode_offset_code(stepped))]
     folder = wholechip.run("zero", wholechip.chip("vx x 0 0", STOP, pins_over_time(settings)),
                            outputs=("held.dat",))
     samples = wholechip.held(folder, "held.dat")
     untrimmed, trimmed, moved = (wholechip.window_mean(samples, *segment) for segment in SEGMENTS)
     print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
     print(f"offset_mv = {trimmed * 1e3:.3f}")
-    print(f"offset_step_mv = {(trimmed - moved) / (result.offset_code - stepped) * 1e3:.4f}")
+    print(f"offset_step_mv = {(trimmed - moved) / (offset_code - stepped) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

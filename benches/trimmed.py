@@ -8,38 +8,30 @@ INPUT_AMPLITUDE = 0.5
 TEST_TEMP = 27
 TEST_VDD = 1.8
 
-# 25 kHz from 3.5 us, 50 kHz from 51.5 us, 5 kHz from 79.5 us, each from a zero crossing;
+# 25 kHz from 3.5 us, 50 kHz from 31.5 us, 5 kHz from 49.5 us, each from a zero crossing;
 # a window opens 8 us after its tone starts, once the FIR holds only that tone
-TONES = ("bx x 0 v = '0.5 * (time < 51.5u ? (time > 3.5u ? sin(6.283185307 * 25k * (time - 3.5u)) : 0)\n"
-         "+ : (time < 79.5u ? sin(6.283185307 * 50k * (time - 51.5u)) : sin(6.283185307 * 5k * (time - 79.5u))))'")
-TONES_STOP = "119.7u"
-WINDOWS = {25e3: (11.5e-6, 51.5e-6), 50e3: (59.5e-6, 79.5e-6), 5e3: (87.5e-6, 119.5e-6)}
+TONES = ("bx x 0 v = '0.5 * (time < 31.5u ? (time > 3.5u ? sin(6.283185307 * 25k * (time - 3.5u)) : 0)\n"
+         "+ : (time < 49.5u ? sin(6.283185307 * 50k * (time - 31.5u)) : sin(6.283185307 * 5k * (time - 49.5u))))'")
+TONES_STOP = "81.7u"
+WINDOWS = {25e3: (11.5e-6, 31.5e-6), 50e3: (39.5e-6, 49.5e-6), 5e3: (57.5e-6, 81.5e-6)}
 
 
 def main():
-    count = iter(range(100))
+    gain_code, offset_code = wholechip.trim_at_test(V_DC, TEST_TEMP, TEST_VDD)
+    print(f"trim_gain_code = {gain_code}")
+    print(f"trim_offset_code = {offset_code}")
 
-    def measure_at_test(gain_pins, offset_pins):
-        return wholechip.measure_pair(f"pair{next(count)}", V_DC, gain_pins, offset_pins,
-                                      temp=TEST_TEMP, vdd=TEST_VDD)
-
-    result = trim.trim(measure_at_test, lambda gain_pins, offset_pins: None, V_DC)
-    print(f"trim_gain_code = {result.gain_code}")
-    print(f"trim_offset_code = {result.offset_code}")
-    print(f"trim_accepted = {int(result.accepted)}")
-
-    folder = wholechip.run("tones", wholechip.chip(TONES, TONES_STOP,
-                                                   wholechip.trim_pins(result.gain_pins, result.offset_pins)),
-                           outputs=("held.dat",))
+    trims = wholechip.trim_pins(trim.encode_gain_code(gain_code), trim.encode_offset_code(offset_code))
+    folder = wholechip.run("tones", wholechip.chip(TONES, TONES_STOP, trims), outputs=("held.dat",))
     samples = wholechip.held(folder, "held.dat")
     fits = {}
     for frequency, (start, stop) in WINDOWS.items():
         if samples.edge[-1] < stop - 1e-6:
             raise measure.MeasurementError(f"the record ends before {stop:.3g} s")
-        whole_periods = frequency == 25e3
+        main_tone = frequency == 25e3
         fits[frequency] = measure.fit_tone(samples.edge, samples.value, frequency,
-                                           harmonics=measure.HARMONICS if whole_periods else (),
-                                           image=whole_periods, start=start, stop=stop)
+                                           harmonics=measure.HARMONICS if main_tone else (),
+                                           image=main_tone, start=start, stop=stop)
 
     gain_25k = measure.gain_db(fits[25e3].amplitude, INPUT_AMPLITUDE, 25e3)
     print(f"shape_5k_db = {measure.gain_db(fits[5e3].amplitude, INPUT_AMPLITUDE, 5e3):.4f}")

@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ulua import measure
+from ulua import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
@@ -122,23 +122,35 @@ def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat"
     ])
 
 
-def window_mean(samples, start, stop, least=3):
+def window_mean(samples, start, stop, least=4):
     inside = (samples.edge >= start) & (samples.edge <= stop)
     if inside.sum() < least:
         raise measure.MeasurementError(f"{inside.sum()} held samples from {start:.3g} to {stop:.3g} s")
     return float(samples.value[inside].mean())
 
 
-# one pair of swapped-sign DC inputs: +v_dc until 11.5 us, then -v_dc; each window starts
-# once the FIR has forgotten the other level
-PAIR_PLUS = (7.0e-6, 12.5e-6)
-PAIR_MINUS = (17.0e-6, 19.0e-6)
-PAIR_STOP = "19.2u"
+# one pair of swapped-sign DC inputs: +v_dc for periods 0 to 2 after release, then -v_dc;
+# each window holds the four samples that the FIR makes from one level alone
+PAIR_PLUS = (7.5e-6, 9.1e-6)
+PAIR_MINUS = (13.5e-6, 15.1e-6)
+PAIR_STOP = "15.2u"
 
 
 def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None):
-    x_source = f"vx x 0 pwl(0 {v_dc} 11.5u {v_dc} 11.51u {-v_dc})"
+    x_source = f"vx x 0 pwl(0 {v_dc} 8.5u {v_dc} 8.51u {-v_dc})"
     folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins)),
                  temp=temp, vdd=vdd, outputs=("held.dat",))
     samples = held(folder, "held.dat")
     return window_mean(samples, *PAIR_PLUS), window_mean(samples, *PAIR_MINUS)
+
+
+def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
+    """Gain and offset codes from one pair read at the test conditions on this corner's process
+    and mismatch, as the production procedure sets them. The procedure's second reading, which
+    accepts or rejects a part, is left to its unit tests, so each bench spends one pair."""
+    gain_pins, offset_pins = trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0)
+    reading = trim.check_reading(trim.read_pair(
+        measure_pair("pair", v_dc, gain_pins, offset_pins, temp=test_temp, vdd=test_vdd), v_dc))
+    gain_code = trim.gain_code_for(reading)
+    offset_code = trim.offset_code_for(reading, gain_code)
+    return gain_code, offset_code

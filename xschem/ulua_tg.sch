@@ -19,7 +19,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W=2 L=0.15: minimum length; the pair stays under 6.5 k from 0.4 to 1.4 V at ss, -40 C, 1.62 V} 60 -10 0 0 0.2 0.2 {}
+T {W=2 L=0.15: minimum length; the pair stays under 7.8 k from 0.4 to 1.4 V at ss, -40 C, 1.62 V} 60 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=b}

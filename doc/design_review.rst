@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started. Each row is
+a fault that the review showed with a failing case, the fix that the design carries, and
+the test or run that covers it, with its result where it has run. "Schematic" results
+come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
+``signoff/ulua.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR1
+     - The next stage's empty 1 pF joined the output at tick 12 and left 0.3 to 2 % at
+       the sample.
+     - blocks
+     - out_valid is high in ticks 4 to 14, and the 1 pF is in every load budget.
+     - settle (next stage switched by out_valid, holding the previous sample). RESULT_DR1
+   * - DR2
+     - ADB1's loop (beta near 0.9, 4.6 to 5.3 pF of load) had 22 to 28 degrees.
+     - blocks
+     - Each delay block adds its own Miller capacitors (1000 fF for ADB1, 200 fF for
+       ADB2), ADB2 uses 0.5 pF, and no slot loads ADB1 with more than 64 units.
+     - ota_ac at every corner and settle. RESULT_DR2
+   * - DR3
+     - A halved Miller capacitor in the accumulator left pm_acc above 60 degrees, so it
+       could not be caught.
+     - blocks
+     - The circuit faults are an uncrossed negative tap (match_25k) and a feedback
+       capacitor at twice its value (the model's yield row).
+     - ``uncrossed_tap`` in signoff/ulua.toml. RESULT_DR3 The feedback-capacitor fault
+       comes with the model and is listed in signoff/pending.
+   * - DR4
+     - A single-pole settling budget hid a 475 ns two-pole settling at 50 degrees.
+     - blocks
+     - 65 degrees in the accumulator's loop and 55 in each delay block's heaviest slot
+       as design targets, with 50 degrees as the locked floor.
+     - ota_ac and settle at ss_hot and ss_cold. RESULT_DR4
+   * - DR5
+     - A cold start could leave a flip-around delay block latched with its pair off.
+     - blocks
+     - In reset every OTA input is tied to vcmi, every output to vcm, each CMFB control
+       node to its reference, every capacitor sits between its references, and release
+       starts S0 of period 0.
+     - startup at every corner, from empty capacitors and from summing nodes at vdd, with
+       release at two ticks; the sequencer's reset test. RESULT_DR5
+   * - DR6
+     - An FFT of the return-to-zero pin reads 2.8 dB low.
+     - blocks
+     - Benches read the next stage's sample as out_valid falls, never the pin.
+     - ``tests/test_measure.py`` (a synthetic return-to-zero pin reads 0.00 dB through the
+       sampler path and the reset level on the raw pin): passes. tones_tt. RESULT_DR6
+   * - DR7
+     - A 1 mV offset step needs a 1.07 fF capacitor, below the smallest legal MIM.
+     - costs margin
+     - The step toggles 40 fF units between vtrim_p and vtrim_n (vcm +/- 12.7 mV).
+     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C. RESULT_DR7 The step at
+       27 C and 1.8 V is not printed by a bench yet. DRC of the array waits for its layout.
+   * - DR8
+     - The trim procedure could write the wrong sign, units or encoding.
+     - blocks
+     - One swapped-sign pair, range checks, gain code first, one encoder per pin, and a
+       second reading that accepts or rejects the part.
+     - ``tests/test_trim.py`` (known answers, both orders, swapped polarity, volts against
+       millivolts, two's complement, codes across zero, missing, empty, single,
+       non-finite and scaled readings, a wrong-sign write): passes. The trimmed and offset
+       benches use the first reading of the procedure and do not simulate the second.
+   * - DR9
+     - Kind models has no DRC, LVS or extraction, so a layout fault could not run.
+     - blocks
+     - The drawn accumulator gets layout keys and a configuration of kind analog.
+     - Not run yet: the accumulator is not drawn (signoff/pending).
+   * - DR10
+     - Without mismatch samples the trimmed rows trimmed a perfect circuit.
+     - blocks
+     - The trimmed rows carry two mismatch samples at every corner.
+     - trimmed, two samples at each corner. RESULT_DR10
+   * - DR11
+     - 3,500 to 5,000 simulated microseconds at 3 to 5 CPU seconds each would not fit CI.
+     - blocks
+     - Speed measured first; short windows, one trim pair, one circuit a run.
+     - Timed runs at tt and ss_cold (``make speed``) and the CPU time of each bench are in
+       the design notes. RESULT_DR11
+   * - DR12
+     - d_cosim hides the sequencer's supply current.
+     - costs margin
+     - The power bench runs the synthesised sequencer as kit cells at transistor level.
+     - power prints ``power_analog_mw`` and ``power_logic_mw``. RESULT_DR12
+   * - DR13
+     - The capacitor total was undercounted.
+     - costs margin
+     - ADB2 uses 0.5 pF; every capacitor is listed.
+     - Capacitor total from the netlists in the datasheet. RESULT_DR13
+   * - DR14
+     - Standard-Vt transmission gates are off at mid-rail at ss, -40 C, 1.62 V.
+     - blocks
+     - Signal switches use nfet_01v8_lvt (L 0.15) and pfet_01v8_lvt (L 0.35).
+     - ``benches/tg_ron.sp`` at ss_cold: RESULT_DR14

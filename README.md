@@ -1,0 +1,86 @@
+# ulua-fourfold
+
+ulua-fourfold is a switched-capacitor 4x interpolator macro in SKY130 for the excitation
+channel of an LVDT and resolver interface. It takes a held DAC output at 500 kS/s and
+delivers fully differential samples at 2 MS/s whose passband follows a twelve-tap
+linear-phase FIR prototype. The input is impulse-sampled by a non-canonic
+active-delayed-block polyphase structure (U, Martins and Franca, "Impulse sampled FIR
+interpolation with SC active-delayed block polyphase structures", Electronics Letters,
+1998), so the DAC's hold never shapes the response. Gain and offset are trimmed at
+production test through two 5-bit code pins.
+
+```
+ in_p/in_n ──┬────────────────────────── taps h0 h1 h2 ─────────┐
+             │                                                  │
+             └─ ADB1 (z^-3) ──┬──────── taps h3 .. h8 ─────────┤
+                              │                                 ├─ accumulator ── out_p/out_n
+                              └─ ADB2 (z^-6) ── taps h9 h10 h11 ┘   (48-unit feedback,
+                                                                      gain and offset trims)
+ clk, rst_n ── sequencer ── every switch phase, dac_load, out_valid
+```
+
+The taps are h0 to h11 = -3, -3, 2, 16, 35, 49, 49, 35, 16, 2, -3, -3 units of 40 fF over
+a 48-unit feedback capacitor, so every polyphase component has unit DC gain. Negative taps
+take crossed differential inputs. One two-stage Miller OTA design, with a
+switched-capacitor CMFB, serves both delay blocks and the accumulator.
+
+## Ports
+
+| Pin | Description |
+|---|---|
+| in_p, in_n | held DAC output, 1 Vpp differential full scale, common mode vdd/2 within 0.1 V, settled from tick 3 of S0 |
+| out_p, out_n | output, common mode vcm, valid at out_valid's falling edge and reset between slots |
+| out_valid | the next stage tracks while it is high and holds from its falling edge |
+| dac_load | the DAC updates on its rising edge, once each input period |
+| clk, rst_n | 32 MHz clock (16 ticks a 500 ns slot); asynchronous active-low reset |
+| iref | 10 uA into the pin |
+| vcm | output common-mode reference, vdd/2 |
+| gain_trim[4:0] | offset binary, code 16 nominal, 0.52 % a step |
+| offset_trim[4:0] | sign (bit 4, set for a negative correction) and magnitude, about 1 mV a step |
+| vdd, vss | 1.62 to 1.98 V |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the sign-off command `signoff`, installed on the machines where it is
+built, together with ngspice 45, xschem, Icarus Verilog, Yosys and the SKY130 kit in
+`$PDK_ROOT`. Python needs numpy and scipy, and matplotlib for the plots:
+
+```
+python3 -m pip install -e ".[plot,test]"
+```
+
+The main job simulates the whole circuit on transistors at the typical corner with a
+1 Vpp differential 25 kHz tone, prints its gain against the prototype, its 475 kHz image
+and its THD, and writes `build/demo/tone_25k.png`:
+
+```
+make demo
+```
+
+The tests of the model, measurement and trim code and the sequencer's own bench:
+
+```
+make test
+```
+
+`make signoff` builds everything and runs `signoff run signoff/ulua.toml`. Only a last
+line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending` with its reason. The Makefile lists the other views (netlists,
+sequencer, single benches, the timed speed run).
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| xschem/ | leaf cells: ulua_ota, ulua_cmfb, ulua_bias, ulua_tg, ulua_acc_array |
+| spice/ | hand-written levels: ulua_adb_amp, ulua_adb, ulua_accumulator, ulua_core, ulua_interp |
+| rtl/, tb/seq/, synth/ | the sequencer, its self-checking bench and its synthesis to sky130_fd_sc_hd |
+| benches/ | ngspice decks and command benches, one for each bench of the specification's rows |
+| ulua/ | the prototype, the schedule's charge model, measurement and the trim procedure |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, their written inputs (tests/cases) and the planted faults (tests/faults) |
+| doc/ | the design review, design notes and datasheet |
