@@ -7,7 +7,7 @@ CORNER := tt
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists seq test signoff sim demo speed clean
+.PHONY: all netlists seq test signoff sim demo speed plots clean
 
 all: netlists seq
 
@@ -54,3 +54,7 @@ speed: all
 	  signoff sim benches/speed.toml speed --corner $$corner > /dev/null; \
 	  grep -H 'Total analysis time' build/signoff/ulua_speed.sim.speed/spec/speed/$$corner/run.log; \
 	done
+
+# the datasheet's plots, from the prototype and the last sign-off run's values
+plots:
+	python3 doc/plots.py

@@ -9,6 +9,8 @@ FULL_SCALE_STEP = 1.0
 FAST_TICK = 31.25e-9
 SLOW = 8
 SLOTS = 26
+# slots before this one carry the release transient, which startup judges, not settling
+FIRST_SLOT = 8
 SAVE = ("hold_p", "hold_n", "ov", "xchip.xcore.a1_p", "xchip.xcore.a1_n",
         "xchip.xcore.a2_p", "xchip.xcore.a2_n")
 
@@ -39,17 +41,18 @@ def main():
     slow, slow_edges = run("slow", SLOW * FAST_TICK)
 
     # accumulator: the next stage's sample at the end of the transfer, on slots of at least half scale
-    end = at(fast, fast_edges + measure.AT_FALLING_EDGE, "hold_p", "hold_n")
-    final = at(slow, slow_edges + measure.AT_FALLING_EDGE, "hold_p", "hold_n")
+    end = at(fast, fast_edges[FIRST_SLOT:] + measure.AT_FALLING_EDGE, "hold_p", "hold_n")
+    final = at(slow, slow_edges[FIRST_SLOT:] + measure.AT_FALLING_EDGE, "hold_p", "hold_n")
     large = np.abs(final) >= 0.25
     print(f"settle_acc_pct = {measure.worst_settling_pct(end[large], final[large], final[large]):.4f}")
 
-    # delay blocks: output when the taps' summing-side switches open, end of tick 13 of every slot
-    for block in ("adb1", "adb2"):
+    # delay blocks: output when the taps' summing-side switches open, end of tick 13 of every
+    # slot once the block holds input samples (ADB2 holds its reset state until S1 of period 2)
+    for block, first_slot in (("adb1", FIRST_SLOT), ("adb2", max(FIRST_SLOT, 9))):
         index = block[-1]
         positive, negative = f"xchip.xcore.a{index}_p", f"xchip.xcore.a{index}_n"
-        end = at(fast, fast_edges - FAST_TICK, positive, negative)
-        final = at(slow, slow_edges - SLOW * FAST_TICK, positive, negative)
+        end = at(fast, fast_edges[first_slot:] - FAST_TICK, positive, negative)
+        final = at(slow, slow_edges[first_slot:] - SLOW * FAST_TICK, positive, negative)
         step = np.full(len(final), FULL_SCALE_STEP)
         print(f"settle_{block}_pct = {measure.worst_settling_pct(end, final, step):.4f}")
 

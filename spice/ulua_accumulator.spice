@@ -61,11 +61,11 @@ xh11_n a2_p b11_n t11_n sum_n vcm vcmi smp_s3 smp_s3_b top_s3 top_s3_b dump_s0 d
 
 * feedback reset; the first-stage outputs are joined too, because the open-loop OTA
 * otherwise fights the output switches through its Miller capacitors and leaves 10 % behind
-xrs_p sum_p vcmi acc_rst acc_rst_b vdd vss ulua_tg m=2
-xrs_n sum_n vcmi acc_rst acc_rst_b vdd vss ulua_tg m=2
-xro_p out_p vcm acc_rst acc_rst_b vdd vss ulua_tg m=4
-xro_n out_n vcm acc_rst acc_rst_b vdd vss ulua_tg m=4
-xr1 o1p o1n acc_rst acc_rst_b vdd vss ulua_tg m=2
+xrs_p sum_p vcmi acc_rst acc_rst_b vdd vss ulua_tg m=4
+xrs_n sum_n vcmi acc_rst acc_rst_b vdd vss ulua_tg m=4
+xro_p out_p vcm acc_rst acc_rst_b vdd vss ulua_tg m=8
+xro_n out_n vcm acc_rst acc_rst_b vdd vss ulua_tg m=8
+xr1 o1p o1n acc_rst acc_rst_b vdd vss ulua_tg m=4
 
 * gain trim: a set bit puts its capacitor across the feedback capacitor, a clear one parks it on vcm
 xgi4 gain_trim4 vss vss vdd vdd gain_trim4_b sky130_fd_sc_hd__inv_1
