@@ -154,3 +154,25 @@ def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
     gain_code = trim.gain_code_for(reading)
     offset_code = trim.offset_code_for(reading, gain_code)
     return gain_code, offset_code
+
+
+# one tone a run, starting from a zero crossing 1 us after release; each window opens 8 us
+# later, once the FIR holds only that tone, and covers half a period of 25 and 50 kHz and
+# a tenth of a period of 5 kHz
+TONE_START = 3.5e-6
+TONE_WINDOWS = {25e3: (11.5e-6, 31.5e-6), 50e3: (11.5e-6, 21.5e-6), 5e3: (11.5e-6, 31.5e-6)}
+
+
+def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False):
+    """Run one 1 Vpp differential tone through the circuit and fit the next stage's samples."""
+    start, stop = TONE_WINDOWS[frequency]
+    x_source = (f"bx x 0 v = '{amplitude} * (time > {TONE_START:.6g} ? "
+                f"sin(6.283185307 * {frequency:.6g} * (time - {TONE_START:.6g})) : 0)'")
+    name = f"tone_{frequency / 1e3:g}k"
+    folder = run(name, chip(x_source, f"{stop + 0.2e-6:.6g}", trims, data=f"{name}.dat"),
+                 outputs=(f"{name}.dat",))
+    samples = held(folder, f"{name}.dat")
+    if samples.edge[-1] < stop - 1e-6:
+        raise measure.MeasurementError(f"{name}: the record ends at {samples.edge[-1]:.3g} s")
+    return measure.fit_tone(samples.edge, samples.value, frequency, harmonics=harmonics,
+                            image=image, start=start, stop=stop)

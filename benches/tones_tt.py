@@ -1,0 +1,21 @@
+import sys
+
+from ulua import measure, trim
+import wholechip
+
+INPUT_AMPLITUDE = 0.5
+
+
+def main():
+    trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
+    for frequency, figure in ((25e3, "match_25k_db"), (50e3, "match_50k_db"), (5e3, "match_5k_db")):
+        fit = wholechip.tone_fit(frequency, trims, INPUT_AMPLITUDE)
+        print(f"{figure} = {measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, frequency):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (wholechip.SimulationError, measure.MeasurementError) as error:
+        print(f"tones_tt: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,42 +1,0 @@
-* tones_tt: the whole circuit at mid-code trims, 50, 25 and 5 kHz tones of 1 Vpp differential
-.include "$ROOT/benches/ulua_bench.inc"
-
-* the supply ramps up over 1 us and the circuit leaves reset at 2.5 us
-vdd vdd 0 pwl(0 0 1u {vdd})
-iref vdd iref 10u
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {vdd})
-rrst rst_src rst_n 1k
-vcm_dac cm 0 {vdd/2}
-
-* the tone plan: 25 kHz from 3.5 us, 50 kHz from 31.5 us, 5 kHz from 49.5 us, each from a zero crossing
-bx x 0 v = '0.5 * (time < 31.5u ? (time > 3.5u ? sin(6.283185307 * 25k * (time - 3.5u)) : 0)
-+ : (time < 49.5u ? sin(6.283185307 * 50k * (time - 31.5u)) : sin(6.283185307 * 5k * (time - 49.5u))))'
-xdac x dac_load in_p in_n cm 0 bench_dac
-
-* mid-code trims
-vg4 gain_trim4 0 {vdd}
-vg3 gain_trim3 0 0
-vg2 gain_trim2 0 0
-vg1 gain_trim1 0 0
-vg0 gain_trim0 0 0
-vo4 offset_trim4 0 0
-vo3 offset_trim3 0 0
-vo2 offset_trim2 0 0
-vo1 offset_trim1 0 0
-vo0 offset_trim0 0 0
-
-xchip vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm
-+ gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
-+ offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0 bench_chip
-xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
-
-.control
-save v(hold_p) v(hold_n) v(ov)
-tran 1n 77.7u 0 2n
-set wr_singlescale
-set wr_vecnames
-wrdata tones.dat v(hold_p) v(hold_n) v(ov)
-.endc
-.end
