@@ -37,8 +37,8 @@ def at(columns, times, positive, negative):
 
 
 def main():
-    fast, fast_edges = run("fast", FAST_TICK)
-    slow, slow_edges = run("slow", SLOW * FAST_TICK)
+    (fast, fast_edges), (slow, slow_edges) = wholechip.in_parallel(
+        lambda: run("fast", FAST_TICK), lambda: run("slow", SLOW * FAST_TICK))
 
     # accumulator: the next stage's sample at the end of the transfer, on slots of at least half scale
     end = at(fast, fast_edges[FIRST_SLOT:] + measure.AT_FALLING_EDGE, "hold_p", "hold_n")

@@ -71,7 +71,7 @@ def startup_time(name, release, initial):
 
 
 def main():
-    worst = max(startup_time(name, release, initial) for name, release, initial in CASES)
+    worst = max(wholechip.in_parallel(*(lambda case=case: startup_time(*case) for case in CASES)))
     print(f"startup_us = {worst * 1e6:.3f}")
 
 

@@ -16,11 +16,13 @@ def main():
 
     # held from here on, at the corner's own supply and temperature
     trims = wholechip.trim_pins(trim.encode_gain_code(gain_code), trim.encode_offset_code(offset_code))
-    main_tone = wholechip.tone_fit(25e3, trims, INPUT_AMPLITUDE, harmonics=measure.HARMONICS, image=True)
+    main_tone, fit_5k, fit_50k = wholechip.in_parallel(
+        lambda: wholechip.tone_fit(25e3, trims, INPUT_AMPLITUDE, harmonics=measure.HARMONICS, image=True),
+        lambda: wholechip.tone_fit(5e3, trims, INPUT_AMPLITUDE),
+        lambda: wholechip.tone_fit(50e3, trims, INPUT_AMPLITUDE))
     gain_25k = measure.gain_db(main_tone.amplitude, INPUT_AMPLITUDE, 25e3)
-    for frequency, figure in ((5e3, "shape_5k_db"), (50e3, "shape_50k_db")):
-        fit = wholechip.tone_fit(frequency, trims, INPUT_AMPLITUDE)
-        print(f"{figure} = {measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, frequency):.4f}")
+    print(f"shape_5k_db = {measure.gain_db(fit_5k.amplitude, INPUT_AMPLITUDE, 5e3):.4f}")
+    print(f"shape_50k_db = {measure.gain_db(fit_50k.amplitude, INPUT_AMPLITUDE, 50e3):.4f}")
     print(f"shape_25k_db = {gain_25k:.4f}")
     print(f"gain_err_25k_db = {gain_25k:.4f}")
     print(f"image_475k_dbc = {measure.image_dbc(main_tone):.2f}")

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ulua import measure, trim
@@ -33,6 +34,14 @@ def header(temp=None, vdd=None):
     if vdd is not None:
         text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.MULTILINE)
     return text
+
+
+def in_parallel(*calls):
+    """Independent simulations side by side, each ngspice run on one thread; results in order,
+    and the first failure raised."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def header_value(name):

@@ -98,6 +98,16 @@ ss_cold alike, which is near the 15 mV end of the trim range. The OTA's input pa
 (W 56, L 0.75) and first-stage loads (W 4, L 1) are the first places to look; their
 mismatch passes to the output through 1/beta, about 2.3, of the accumulator.
 
+A 77 us tone run outlived the sign-off tool's time-out
+------------------------------------------------------
+
+The first tones_tt deck ran its three tones one after the other in a single 77.7 us
+transient. Under the eight runs that ``signoff run`` keeps going at once it took more
+than the 30 minutes that the tool allows a run, and was stopped. Each tone now has its
+own run (31.7, 21.7 and 31.7 us), in tones_tt and in trimmed alike, so that no ngspice run
+takes more than about 12 CPU minutes, and the command benches carry their own
+``minutes``.
+
 One uncrossed tap moves the 25 kHz gain by only 0.24 dB
 -------------------------------------------------------
 
