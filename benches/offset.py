@@ -8,19 +8,20 @@ TEST_TEMP = 27
 TEST_VDD = 1.8
 STEP_CODES = 4
 
-# zero input; the trim pins change at 5.5 and 8.5 us, and each setting is read over its last 2 us
-SEGMENTS = ((3.5e-6, 5.5e-6), (6.5e-6, 8.5e-6), (9.5e-6, 11.5e-6))
-STOP = "11.7u"
+# zero input; the trim pins change at 4.5 and 6.5 us, and each setting is read over its last
+# three samples, from the slot after the change
+SEGMENTS = ((3.0e-6, 4.5e-6), (5.0e-6, 6.5e-6), (7.0e-6, 8.5e-6))
+STOP = "8.7u"
 
 
 def pins_over_time(settings):
-    """Trim pin sources that step through (gain_pins, offset_pins) settings at 5.5 and 8.5 us."""
+    """Trim pin sources that step through (gain_pins, offset_pins) settings at 4.5 and 6.5 us."""
     lines = []
     for prefix, index in (("gain_trim", 0), ("offset_trim", 1)):
         for bit in range(4, -1, -1):
             levels = ["{vdd}" if setting[index] >> bit & 1 else "0" for setting in settings]
-            points = [f"0 {levels[0]}", f"5.5u {levels[0]}", f"5.51u {levels[1]}",
-                      f"8.5u {levels[1]}", f"8.51u {levels[2]}"]
+            points = [f"0 {levels[0]}", f"4.5u {levels[0]}", f"4.51u {levels[1]}",
+                      f"6.5u {levels[1]}", f"6.51u {levels[2]}"]
             lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 pwl({' '.join(points)})")
             lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
     return "\n".join(lines)
@@ -39,7 +40,7 @@ def main():
     folder = wholechip.run("zero", wholechip.chip("vx x 0 0", STOP, pins_over_time(settings)),
                            outputs=("held.dat",))
     samples = wholechip.held(folder, "held.dat")
-    untrimmed, trimmed, moved = (wholechip.window_mean(samples, *segment) for segment in SEGMENTS)
+    untrimmed, trimmed, moved = (wholechip.window_mean(samples, *segment, least=3) for segment in SEGMENTS)
     print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")
     print(f"offset_mv = {trimmed * 1e3:.3f}")
     print(f"offset_step_mv = {(trimmed - moved) / (offset_code - stepped) * 1e3:.4f}")

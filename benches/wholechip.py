@@ -167,14 +167,15 @@ def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
 
 # one tone a run, starting from a zero crossing 1 us after release; each window opens 8 us
 # later, once the FIR holds only that tone, and covers half a period of 25 and 50 kHz and
-# a tenth of a period of 5 kHz
+# a tenth of a period of 5 kHz for the gain; harmonics and the image need a whole period
 TONE_START = 3.5e-6
 TONE_WINDOWS = {25e3: (11.5e-6, 31.5e-6), 50e3: (11.5e-6, 21.5e-6), 5e3: (11.5e-6, 31.5e-6)}
+WHOLE_PERIOD_WINDOW = {25e3: (11.5e-6, 51.5e-6)}
 
 
 def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False):
     """Run one 1 Vpp differential tone through the circuit and fit the next stage's samples."""
-    start, stop = TONE_WINDOWS[frequency]
+    start, stop = WHOLE_PERIOD_WINDOW[frequency] if harmonics else TONE_WINDOWS[frequency]
     x_source = (f"bx x 0 v = '{amplitude} * (time > {TONE_START:.6g} ? "
                 f"sin(6.283185307 * {frequency:.6g} * (time - {TONE_START:.6g})) : 0)'")
     name = f"tone_{frequency / 1e3:g}k"

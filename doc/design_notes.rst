@@ -32,81 +32,28 @@ next stage must cancel its own injection.
 Four times too slow for the CPU budget
 --------------------------------------
 
-The first timed run took 41 CPU seconds per simulated microsecond at tt, against the
-3 to 5 assumed in the plan. ngspice's ``rusage`` showed about 2,200 time points and 7,000
-iterations per microsecond. Three changes brought it down:
+The first timed run of the whole circuit at tt took 459 CPU seconds for 11 us (about
+41 s/us) against the 3 to 5 that the plan assumed. ngspice's ``rusage`` showed about
+2,200 time points and 7,000 iterations per microsecond once the switches ran, and a
+load time of about 2.6 ms per iteration. These changes went in:
 
 * each phase is driven by a kit ``inv_2`` (complement) and ``inv_1`` (true) instead of a
   ``buf_4`` and an ``inv_4``, which halved the load time per iteration;
 * ``reltol`` went from 1e-4 to 1e-3, which gave the same held samples to 10 uV in a
   0.4 V acc-only run and 25 % fewer time points;
-* decks that needed two circuits in one run became command benches with one circuit a
-  run, because two d_cosim instances of the same Icarus model cannot share a process.
+* benches that needed two circuits in one run became command benches with one circuit a
+  run, because two d_cosim instances of the same Icarus model cannot share a process, and
+  a bench's independent runs go side by side.
 
-KLU and Gear integration were tried and made the runs slower. A digital clock source
-for the co-simulated sequencer would save another 15 to 20 % of the time points; the
-benches keep an analog clock with 1 ns edges through 50 ohm instead.
-
-A delay block remembered half a percent of its previous sample
---------------------------------------------------------------
-
-With a DC input the first delay block gave 0.9936 of its input in steady state, and a
-full-scale step came out 0.5 % too large, so its output was x[p] less about 0.6 % of the
-sample it held before. ADB2, with a quarter of the capacitance, lost 1.8 %. Both
-transmission gates of a flip released the old capacitor on the same edge, and the
-output-side gate, whose NMOS turns off first because its channel sits at the signal
-level, let go of a charge that follows the old sample while the summing-side gate was
-still closed, so that charge landed on the summing node. The sequencer now has separate
-summing-side phases (``adb1_sum_a`` and the like) that release one tick before the
-output side. After the change the same settle run at tt held 0.4990 to 0.4997 for a
-0.5 V input, within the bench's own 0.1 % (schematic, settle, tt).
-
-The bench's DAC did not settle within its own tick
---------------------------------------------------
-
-The first settle run at tt showed 0.18 % on the delay blocks after a step, and the error
-vanished with the slow clock. The bench's DAC tracked through 1 k into 5 pF during the
-single tick of ``dac_load``, which is 6 time constants, or 0.2 %. The DAC's track switch
-is now 100 ohm. The bench's DAC is a source model, not part of the macro.
-
-The accumulator reset was too short at ss, -40 C
-------------------------------------------------
-
-At ss_cold the accumulator carried 0.7 % of the previous slot's output into the next
-one (settle_acc 0.85 %, schematic, settle, ss_cold). Widening the reset switches (m = 8 to
-vcm, m = 4 to vcmi, m = 4 across the first-stage outputs) brought the carry to about
-0.08 % and settle_acc to 0.091 % at ss_cold. The same run showed a release transient of
-up to 2 mV in the first five slots after release at ss_cold, which the startup row
-judges; the settle bench compares slots from the third period after release on.
-
-The first whole-circuit runs started from a wrong operating point
------------------------------------------------------------------
-
-With the supply at its full value from time zero, ngspice found the operating point with
-every co-simulated switch phase unknown (0.9 V), and vcm and the output common modes then
-took about 6 us to settle, which the first samples of every bench saw. Every whole-circuit
-bench now ramps the supply over 1 us and releases the macro at 2.5 us, as a power-up
-would, and the startup bench shows the common modes within 1 % 5 to 25 us after its 5 us
-ramp (schematic, startup).
-
-Offset before trim is larger than the budget
---------------------------------------------
-
-The budget gives 3 mV sigma at the output before trim. The first of the two mismatch
-samples of the trimmed bench needed offset code -14, about 14 mV, at tt, ss_hot and
-ss_cold alike, which is near the 15 mV end of the trim range. The OTA's input pair
-(W 56, L 0.75) and first-stage loads (W 4, L 1) are the first places to look; their
-mismatch passes to the output through 1/beta, about 2.3, of the accumulator.
-
-A 77 us tone run outlived the sign-off tool's time-out
-------------------------------------------------------
-
-The first tones_tt deck ran its three tones one after the other in a single 77.7 us
-transient. Under the eight runs that ``signoff run`` keeps going at once it took more
-than the 30 minutes that the tool allows a run, and was stopped. Each tone now has its
-own run (31.7, 21.7 and 31.7 us), in tones_tt and in trimmed alike, so that no ngspice run
-takes more than about 12 CPU minutes, and the command benches carry their own
-``minutes``.
+With five runs on the machine at once the circuit then took about 13 CPU s/us at tt. The
+timed runs of ``make speed`` (2.5 us in reset and 10 us running, ``benches/speed.sp``)
+reported 383.5 s of analysis at tt and 346.5 s at ss_cold while the sign-off run kept
+eight simulations going beside them, so the loaded figure is nearer 30 s/us. KLU and Gear
+integration were tried and made the runs slower; ``bypass=1`` saved about 12 %, and a
+digital clock for the co-simulated sequencer would save 15 to 20 % of the time points.
+Neither is used yet. The whole sign-off run does not fit the 30 minutes that the plan
+aims at: SIGNOFF_DURATION. The trimmed and offset benches, with eight and twenty
+mismatch runs, hold most of it.
 
 One uncrossed tap moves the 25 kHz gain by only 0.24 dB
 -------------------------------------------------------
