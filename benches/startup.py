@@ -8,6 +8,7 @@ import wholechip
 RAMP_END = 5e-6
 SLOT = 500e-9
 BAND = 0.01
+LATCHED = 0.05
 STOP = "30u"
 SAVE = ("hold_p", "hold_n", "ov", "out_p", "out_n", "i(vdd)", "vdd",
         "xchip.xcore.a1_p", "xchip.xcore.a1_n", "xchip.xcore.a2_p", "xchip.xcore.a2_n")
@@ -46,27 +47,34 @@ def startup_time(name, release, initial):
     body = wholechip.chip("vx x 0 0", STOP, trims, save=SAVE, data=f"{name}.dat", release=release,
                           supply=SUPPLY, extra=initial, uic=True)
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
-    columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
+    return settling(measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE), name)
+
+
+def settling(columns, name):
+    """Latest time after the ramp at which a bias current or output common mode enters 1 % of
+    its final value; a common mode that ends more than LATCHED from vdd/2 is a latched block."""
     time = columns["time"]
-    vcm = columns["vdd"][-1] / 2
+    half_supply = columns["vdd"][-1] / 2
     worst = 0.0
 
-    # supply current, averaged over each slot, within 1 % of its final value
+    # supply current, averaged over each slot
     edges, current = slot_average(time, -columns["i(vdd)"], RAMP_END, time[-1])
     worst = max(worst, settled_after(edges, current, current[-1], BAND * abs(current[-1])) - RAMP_END)
 
-    # output common mode of both delay blocks, slot by slot, within 1 % of vcm
+    # output common mode of both delay blocks, slot by slot, and of the accumulator as
+    # out_valid falls
+    commons = []
     for block in ("a1", "a2"):
         positive, negative = f"xchip.xcore.{block}_p", f"xchip.xcore.{block}_n"
-        edges, common = slot_average(time, (columns[positive] + columns[negative]) / 2, RAMP_END, time[-1])
-        worst = max(worst, settled_after(edges, common, vcm, BAND * vcm) - RAMP_END)
-
-    # the accumulator's output common mode as out_valid falls
-    fall = measure.falling_edges(time, columns["ov"], vcm)
+        commons.append(slot_average(time, (columns[positive] + columns[negative]) / 2, RAMP_END, time[-1]))
+    fall = measure.falling_edges(time, columns["ov"], half_supply)
     if len(fall) < 8:
         raise measure.MeasurementError(f"out_valid fell {len(fall)} times in {name}")
-    common = (np.interp(fall, time, columns["out_p"]) + np.interp(fall, time, columns["out_n"])) / 2
-    worst = max(worst, settled_after(fall, common, vcm, BAND * vcm) - RAMP_END)
+    commons.append((fall, (np.interp(fall, time, columns["out_p"]) + np.interp(fall, time, columns["out_n"])) / 2))
+    for edges, common in commons:
+        if abs(common[-1] - half_supply) > LATCHED:
+            raise measure.MeasurementError(f"{name}: a common mode ends at {common[-1]:.3f} V")
+        worst = max(worst, settled_after(edges, common, common[-1], BAND * common[-1]) - RAMP_END)
     return worst
 
 

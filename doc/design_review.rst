@@ -21,27 +21,27 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        the sample.
      - blocks
      - out_valid is high in ticks 4 to 14, and the 1 pF is in every load budget.
-     - settle (next stage switched by out_valid, holding the previous sample). RESULT_DR1
+     - settle (next stage switched by out_valid, holding the previous sample). Met at every corner: settle_acc 0.0064 % (tt), 0.0205 % (ss_hot), 0.0912 % (ss_cold), 0.0101 % (ff_cold), schematic, signoff run of commit 8521e65.
    * - DR2
      - ADB1's loop (beta near 0.9, 4.6 to 5.3 pF of load) had 22 to 28 degrees.
      - blocks
      - Each delay block adds its own Miller capacitors (1000 fF for ADB1, 200 fF for
        ADB2), ADB2 uses 0.5 pF, and no slot loads ADB1 with more than 64 units.
-     - ota_ac at every corner and settle. RESULT_DR2
+     - ota_ac at every corner and settle. Met at every corner: pm_adb1 69.9 to 75.5 degrees, pm_adb2 90.5 to 96.4, pm_acc 84.8 to 89.4, pm_cm 91.0 to 95.6; settle_adb1 at most 0.0153 %, schematic, same run.
    * - DR3
      - A halved Miller capacitor in the accumulator left pm_acc above 60 degrees, so it
        could not be caught.
      - blocks
      - The circuit faults are an uncrossed negative tap (match_25k) and a feedback
        capacitor at twice its value (the model's yield row).
-     - ``uncrossed_tap`` in signoff/ulua.toml. RESULT_DR3 The feedback-capacitor fault
+     - ``uncrossed_tap`` in signoff/ulua.toml. Not seen here: the fault check runs only in a whole signoff run, and the run of commit 8521e65 was stopped before it. The prototype moves by +0.49 dB at 25 kHz with h0 and h1 uncrossed, against the 0.25 dB of the row. The feedback-capacitor fault
        comes with the model and is listed in signoff/pending.
    * - DR4
      - A single-pole settling budget hid a 475 ns two-pole settling at 50 degrees.
      - blocks
      - 65 degrees in the accumulator's loop and 55 in each delay block's heaviest slot
        as design targets, with 50 degrees as the locked floor.
-     - ota_ac and settle at ss_hot and ss_cold. RESULT_DR4
+     - ota_ac and settle at ss_hot and ss_cold. Met: settle_acc 0.0205 % at ss_hot and 0.0912 % at ss_cold, after the reset switches were widened (0.85 % before, see the design notes).
    * - DR5
      - A cold start could leave a flip-around delay block latched with its pair off.
      - blocks
@@ -49,18 +49,18 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        node to its reference, every capacitor sits between its references, and release
        starts S0 of period 0.
      - startup at every corner, from empty capacitors and from summing nodes at vdd, with
-       release at two ticks; the sequencer's reset test. RESULT_DR5
+       release at two ticks; the sequencer's reset test. startup_us 24.5 (tt), 5.0 (ss_hot), 5.5 (ff_cold), STARTUP_SSCOLD (ss_cold) against 50, schematic; seq_bench reports unknown_outputs = 0.
    * - DR6
      - An FFT of the return-to-zero pin reads 2.8 dB low.
      - blocks
      - Benches read the next stage's sample as out_valid falls, never the pin.
      - ``tests/test_measure.py`` (a synthetic return-to-zero pin reads 0.00 dB through the
-       sampler path and the reset level on the raw pin): passes. tones_tt. RESULT_DR6
+       sampler path and the reset level on the raw pin): passes. tones_tt. match_5k, match_25k and match_50k read -0.0145, -0.0193 and -0.0230 dB at tt, schematic, signoff run of commit 8521e65.
    * - DR7
      - A 1 mV offset step needs a 1.07 fF capacitor, below the smallest legal MIM.
      - costs margin
      - The step toggles 40 fF units between vtrim_p and vtrim_n (vcm +/- 12.7 mV).
-     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C. RESULT_DR7 The step at
+     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C. OFFSET_STEP The step at
        27 C and 1.8 V is not printed by a bench yet. DRC of the array waits for its layout.
    * - DR8
      - The trim procedure could write the wrong sign, units or encoding.
@@ -80,25 +80,25 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - Without mismatch samples the trimmed rows trimmed a perfect circuit.
      - blocks
      - The trimmed rows carry two mismatch samples at every corner.
-     - trimmed, two samples at each corner. RESULT_DR10
+     - trimmed, two samples at each corner. Ran at tt, ss_hot and ss_cold with two samples each in the run of commit 8521e65 (ff_cold was cut short); its 25 kHz figures came from half a period and were wrong, so they were refitted over a whole period, see the design notes. TRIMMED_STATUS
    * - DR11
      - 3,500 to 5,000 simulated microseconds at 3 to 5 CPU seconds each would not fit CI.
      - blocks
      - Speed measured first; short windows, one trim pair, one circuit a run.
      - Timed runs at tt and ss_cold (``make speed``) and the CPU time of each bench are in
-       the design notes. RESULT_DR11
+       the design notes. make speed: 383.5 s (tt) and 346.5 s (ss_cold) of analysis for 12.5 us while eight other simulations ran; about 13 s/us at tt on a lighter load.
    * - DR12
      - d_cosim hides the sequencer's supply current.
      - costs margin
      - The power bench runs the synthesised sequencer as kit cells at transistor level.
-     - power prints ``power_analog_mw`` and ``power_logic_mw``. RESULT_DR12
+     - power prints ``power_analog_mw`` and ``power_logic_mw``. POWER_STATUS
    * - DR13
      - The capacitor total was undercounted.
      - costs margin
      - ADB2 uses 0.5 pF; every capacitor is listed.
-     - Capacitor total from the netlists in the datasheet. RESULT_DR13
+     - Capacitor total from the netlists in the datasheet. 51.6 pF in all, 0.026 mm2 of MIM at 2 fF/um2 (datasheet).
    * - DR14
      - Standard-Vt transmission gates are off at mid-rail at ss, -40 C, 1.62 V.
      - blocks
      - Signal switches use nfet_01v8_lvt (L 0.15) and pfet_01v8_lvt (L 0.35).
-     - ``benches/tg_ron.sp`` at ss_cold: RESULT_DR14
+     - ``benches/tg_ron.sp`` at ss_cold: largest on-resistance 7.74 k (ss_cold) and 2.15 k (tt) from 0.4 to 1.4 V for one gate, schematic, signoff sim.

@@ -41,7 +41,26 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic netlists (xschem leaf cells, hand-written levels with estimated
+wire loads). Runs: ``signoff run signoff/ulua.toml`` of the committed tree (tones_tt,
+settle, startup, ota_ac, shape_5k) and ``signoff sim signoff/ulua.toml BENCH --corner C``
+for the rest, as named in the last column. tt is 1.80 V and 27 C, ss_hot 1.62 V and
+125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. signoff/pending lists what is
+not met or not built.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.015, -0.019, -0.023 | | | | tones_tt, signoff run |
+| settle_acc (%) | 0.1 | 0.0064 | 0.0205 | 0.0912 | 0.0101 | settle, signoff run |
+| settle_adb1, settle_adb2 (%) | 0.1 | 0.011, 0.008 | 0.015, 0.004 | 0.003, 0.005 | 0.013, 0.006 | settle, signoff run |
+| pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 71, 92, 85, 94 | 70, 91, 85, 96 | 76, 96, 89, 91 | 72, 92, 86, 91 | ota_ac, signoff run |
+| OTA DC gain (dB, for the record) | | 64.1 | 62.8 | 64.8 | 64.7 | ota_ac, signoff run |
+| startup (us after the ramp) | 50 | 24.5 | 5.0 | STARTUP_SSCOLD | 5.5 | startup, signoff run |
+TRIMMED_ROWS
+OFFSET_ROWS
+POWER_ROW
+| seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | | seq_bench, signoff run |
+
 
 ## Using it
 
