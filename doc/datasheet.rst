@@ -18,12 +18,89 @@ a 48-unit feedback capacitor. ``ulua.prototype`` (model) gives 0.078 dB of rippl
 
 .. image:: prototype_response.png
 
+The curve above is the model (``doc/plots.py``).
+
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures below come from the schematic netlists, with estimated wire loads, at the
+four corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
+(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). "Run" names the sign-off command that made
+the figure; signoff/pending lists every row that is not met or not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 34 26
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - Gain against the prototype at 5, 25 and 50 kHz, mid-code trims, tt
+     - +/-0.25 dB
+     - -0.015, -0.019 and -0.023 dB
+     - tones_tt, ``signoff run`` of commit 8521e65
+   * - Accumulator settling at the end of its transfer
+     - 0.1 %
+     - 0.006 (tt), 0.021 (ss_hot), 0.091 (ss_cold), 0.010 % (ff_cold)
+     - settle, same run
+   * - Delay-block settling at the end of tick 13
+     - 0.1 %
+     - at most 0.015 % (ADB1) and 0.008 % (ADB2)
+     - settle, same run
+   * - Loop phase margins, ADB1, ADB2, accumulator, common mode
+     - 50 deg
+     - 69.9 to 75.5, 90.5 to 96.4, 84.8 to 89.4, 91.0 to 95.6 deg
+     - ota_ac, same run
+   * - OTA DC gain with its loads
+     - (60 dB in the plan)
+     - 62.8 to 64.8 dB
+     - ota_ac, same run
+   * - Startup after the supply ramp
+     - 50 us
+     - 24.5 (tt), 3.5 (ss_hot), 8.0 (ss_cold), 4.5 us (ff_cold)
+     - startup, same run and ``signoff sim`` at ss_cold
+   * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples, tt
+     - +/-0.25 dB
+     - -0.017 to -0.012, -0.024 to -0.023, -0.025 to -0.022 dB
+     - trimmed, ``signoff sim`` at tt
+   * - Gain error at 25 kHz after trim, tt
+     - +/-0.2 dB
+     - -0.024 to -0.023 dB
+     - trimmed, ``signoff sim`` at tt
+   * - First image (475 kHz) of the 25 kHz tone, tt
+     - -30 dBc
+     - -50.06 to -49.97 dBc
+     - trimmed, ``signoff sim`` at tt
+   * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5, tt
+     - -60 dBc
+     - -81.3 to -79.5 dBc
+     - trimmed, ``signoff sim`` at tt
+   * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
+     - +/-3 mV
+     - not measured: sample 5 reads -22.1 mV before trim and is rejected by the trim procedure
+     - offset, ``signoff sim``
+   * - Offset trim step at 1.62 V, 125 C
+     - (about 1 mV in the plan)
+     - 0.93 mV
+     - offset, ``signoff sim`` without mismatch
+   * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
+     - 1.8 mW
+     - 1.008, 0.975 and 0.033 mW
+     - power, ``signoff sim`` at tt
+   * - Sequencer bench: failures, outputs unknown after reset
+     - 0, 0
+     - 0, 0
+     - seq_bench, same run
+   * - Output noise, yield, model agreement
+     - 350 uV, 95 %, 0.1 dB
+     - not built (model)
+     -
+
 
 .. image:: passband_tt.png
+
+The points are tones_tt of the same run (schematic, tt); the curve is the prototype.
 
 Capacitors and area
 -------------------

@@ -52,8 +52,31 @@ eight simulations going beside them, so the loaded figure is nearer 30 s/us. KLU
 integration were tried and made the runs slower; ``bypass=1`` saved about 12 %, and a
 digital clock for the co-simulated sequencer would save 15 to 20 % of the time points.
 Neither is used yet. The whole sign-off run does not fit the 30 minutes that the plan
-aims at: SIGNOFF_DURATION. The trimmed and offset benches, with eight and twenty
-mismatch runs, hold most of it.
+aims at: the run of commit 8521e65 had finished settle, startup, ota_ac and tones_tt and
+was halfway through trimmed after 50 minutes on 8 cores, which puts a whole run with its
+faults at 90 to 100 minutes. The trimmed and offset benches, with eight and twenty
+mismatch runs, hold most of it. This is the first thing to mend, because a machine with
+2 cores would not finish within CI's 120 minutes.
+
+Startup judged against vdd/2 failed at ss, -40 C
+------------------------------------------------
+
+The first startup bench held each common mode to 1 % of vdd/2. At ss_cold the bias
+network's vcm sits 9 mV above vdd/2, so the accumulator's common mode settled to
+0.8193 V against 0.81 V and the run failed although nothing was wrong. The row asks for
+settling within 1 %, so each quantity is now held to 1 % of its own final value, and a
+common mode that ends more than 50 mV from vdd/2 fails the run as a latched block. The
+same waveforms then give 8.0 us at ss_cold.
+
+Harmonics fitted over half a period
+-----------------------------------
+
+To save time the trimmed bench first fitted its 25 kHz tone over half a period (20 us).
+That serves the gain, but with harmonics 2 to 5 and the image in the same fit the
+fundamental and the second harmonic are no longer orthogonal, and every sample read
++9 dB of gain and -5 dBc of THD while the held waveform was a clean 0.5 V sine. Harmonics
+and the image are now fitted over one whole period (11.5 to 51.5 us); the gains of the
+other tones keep their shorter windows.
 
 One uncrossed tap moves the 25 kHz gain by only 0.24 dB
 -------------------------------------------------------

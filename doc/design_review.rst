@@ -49,7 +49,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        node to its reference, every capacitor sits between its references, and release
        starts S0 of period 0.
      - startup at every corner, from empty capacitors and from summing nodes at vdd, with
-       release at two ticks; the sequencer's reset test. startup_us 24.5 (tt), 5.0 (ss_hot), 5.5 (ff_cold), STARTUP_SSCOLD (ss_cold) against 50, schematic; seq_bench reports unknown_outputs = 0.
+       release at two ticks; the sequencer's reset test. startup_us 24.5 (tt), 3.5 (ss_hot), 8.0 (ss_cold), 4.5 (ff_cold) against 50, schematic, no block latched; seq_bench reports unknown_outputs = 0.
    * - DR6
      - An FFT of the return-to-zero pin reads 2.8 dB low.
      - blocks
@@ -60,7 +60,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - A 1 mV offset step needs a 1.07 fF capacitor, below the smallest legal MIM.
      - costs margin
      - The step toggles 40 fF units between vtrim_p and vtrim_n (vcm +/- 12.7 mV).
-     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C. OFFSET_STEP The step at
+     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C. ``signoff sim`` without mismatch: 0.93 mV at ss, 1.62 V, 125 C. The ten-sample run was stopped after its pair readings showed sample 5 at -22.1 mV, which the procedure rejects; the row is pending. The step at
        27 C and 1.8 V is not printed by a bench yet. DRC of the array waits for its layout.
    * - DR8
      - The trim procedure could write the wrong sign, units or encoding.
@@ -80,7 +80,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - Without mismatch samples the trimmed rows trimmed a perfect circuit.
      - blocks
      - The trimmed rows carry two mismatch samples at every corner.
-     - trimmed, two samples at each corner. Ran at tt, ss_hot and ss_cold with two samples each in the run of commit 8521e65 (ff_cold was cut short); its 25 kHz figures came from half a period and were wrong, so they were refitted over a whole period, see the design notes. TRIMMED_STATUS
+     - trimmed, two samples at each corner. Ran at tt, ss_hot and ss_cold with two samples each in the run of commit 8521e65 (ff_cold was cut short); its 25 kHz figures came from half a period and were wrong, so they were refitted over a whole period, see the design notes. With the whole-period fit, ``signoff sim`` at tt with both samples met every trimmed row: shapes -0.025 to -0.012 dB, gain error -0.024 dB, image -50.0 dBc, THD -79.5 dBc. The other corners were not rerun with the refit here.
    * - DR11
      - 3,500 to 5,000 simulated microseconds at 3 to 5 CPU seconds each would not fit CI.
      - blocks
@@ -91,7 +91,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - d_cosim hides the sequencer's supply current.
      - costs margin
      - The power bench runs the synthesised sequencer as kit cells at transistor level.
-     - power prints ``power_analog_mw`` and ``power_logic_mw``. POWER_STATUS
+     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.008 mW in all, 0.975 mW analog and 0.033 mW for the sequencer, schematic, ``signoff sim`` at tt. The kit's cell netlists carry no junction areas, which a scratch copy with estimated areas showed to hide about 15 % of the sequencer's current.
    * - DR13
      - The capacitor total was undercounted.
      - costs margin

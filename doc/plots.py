@@ -1,4 +1,4 @@
-import csv
+import re
 import sys
 from pathlib import Path
 
@@ -7,24 +7,24 @@ import numpy as np
 from ulua import prototype
 
 ROOT = Path(__file__).resolve().parent.parent
-VALUES = ROOT / "build" / "signoff" / "ulua" / "spec" / "values.csv"
+TONES_LOG = ROOT / "build" / "signoff" / "ulua" / "spec" / "tones_tt" / "tt" / "command.log"
 
 
-def measured_match(path=VALUES):
-    """tones_tt's three figures from the last sign-off run, as {frequency: dB}."""
+def measured_match(path):
+    """tones_tt's three figures from a sign-off run's log, as {frequency: dB}."""
     if not path.exists():
-        raise SystemExit(f"{path}: no sign-off run to plot; run make signoff first")
-    with open(path) as stream:
-        rows = {row["row"]: row for row in csv.DictReader(stream)}
+        raise SystemExit(f"{path}: no tones_tt run to plot; run make signoff first")
+    text = path.read_text()
     match = {}
-    for frequency, name in ((5e3, "match_5k"), (25e3, "match_25k"), (50e3, "match_50k")):
-        if name not in rows:
-            raise SystemExit(f"{path}: no row {name}")
-        match[frequency] = float(rows[name]["value"])
+    for frequency, name in ((5e3, "match_5k_db"), (25e3, "match_25k_db"), (50e3, "match_50k_db")):
+        found = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if not found:
+            raise SystemExit(f"{path}: no {name}")
+        match[frequency] = float(found.group(1))
     return match
 
 
-def main():
+def main(tones_log=TONES_LOG):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -41,7 +41,7 @@ def main():
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "prototype_response.png", dpi=90)
 
-    match = measured_match()
+    match = measured_match(Path(tones_log))
     passband = np.linspace(1, 60e3, 601)
     figure, axes = pyplot.subplots(figsize=(6, 3.2))
     axes.plot(passband / 1e3, prototype.normalised_gain_db(passband), label="prototype")
@@ -56,4 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:]))

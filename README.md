@@ -55,10 +55,15 @@ not met or not built.
 | settle_adb1, settle_adb2 (%) | 0.1 | 0.011, 0.008 | 0.015, 0.004 | 0.003, 0.005 | 0.013, 0.006 | settle, signoff run |
 | pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 71, 92, 85, 94 | 70, 91, 85, 96 | 76, 96, 89, 91 | 72, 92, 86, 91 | ota_ac, signoff run |
 | OTA DC gain (dB, for the record) | | 64.1 | 62.8 | 64.8 | 64.7 | ota_ac, signoff run |
-| startup (us after the ramp) | 50 | 24.5 | 5.0 | STARTUP_SSCOLD | 5.5 | startup, signoff run |
-TRIMMED_ROWS
-OFFSET_ROWS
-POWER_ROW
+| startup (us after the ramp) | 50 | 24.5 | 3.5 | 8.0 | 4.5 | startup: waveforms of the signoff run (ss_cold: signoff sim), judged by the committed criterion |
+| shape_5k, 25k, 50k after trim (dB) | +/-0.25 | -0.017 to -0.012, -0.024 to -0.023, -0.025 to -0.022 | | | | trimmed, signoff sim, two samples |
+| shape_5k before the 25 kHz refit (dB) | +/-0.25 | -0.015, -0.016 | -0.015, -0.016 | -0.015, -0.017 | | trimmed, signoff run of commit 8521e65 |
+| gain_err_25k after trim (dB) | +/-0.2 | -0.024 to -0.023 | | | | trimmed, signoff sim, two samples |
+| image_475k (dBc) | -30 | -50.06 to -49.97 | | | | trimmed, signoff sim, two samples |
+| thd_25k (dBc) | -60 (stretch -70) | -81.3 to -79.5 | | | | trimmed, signoff sim, two samples |
+| offset after trim (mV), ten samples at 1.62 V, -40 and 125 C | +/-3 | | not measured: sample 5 reads -22.1 mV before trim, outside the trim range (pending) | | | offset, signoff sim |
+| offset trim step (mV, no mismatch) | (1 in the plan) | | 0.93 at 125 C | | | offset, signoff sim |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.008, 0.975, 0.033 | | | | power, signoff sim |
 | seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | | seq_bench, signoff run |
 
 
