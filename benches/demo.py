@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,8 @@ from ulua import measure, prototype
 import wholechip
 
 INPUT_AMPLITUDE = 0.5
-TONE = "bx x 0 v = '0.5 * (time > 3.5u ? sin(6.283185307 * 25k * (time - 3.5u)) : 0)'"
-WINDOW = (11.5e-6, 51.5e-6)
+TONE = "bx x 0 v = '0.5 * (time > 2.5u ? sin(6.283185307 * 25k * (time - 2.5u)) : 0)'"
+WINDOW = wholechip.WHOLE_PERIOD_WINDOW[25e3]
 FOLDER = wholechip.ROOT / "build" / "demo"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
@@ -32,7 +31,7 @@ def main():
     os.environ.update(SIGNOFF_DIR=str(FOLDER), SIGNOFF_HEADER=str(FOLDER / "header.spice"),
                       SIGNOFF_NETLIST=str(FOLDER / "cells.spice"))
 
-    body = wholechip.chip(TONE, "51.7u", wholechip.trim_pins(0b10000, 0))
+    body = wholechip.chip(TONE, "48.7u", wholechip.trim_pins(0b10000, 0))
     samples = wholechip.held(wholechip.run("demo", body, outputs=("held.dat",)), "held.dat")
     fit = measure.fit_tone(samples.edge, samples.value, 25e3, start=WINDOW[0], stop=WINDOW[1])
     print(f"gain against the prototype = {measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, 25e3):.3f} dB")
@@ -62,8 +61,4 @@ def plot(samples, fit, path):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError) as error:
-        print(f"demo: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("demo", main)

@@ -1,6 +1,4 @@
-import sys
-
-from ulua import measure, trim
+from ulua import trim
 import wholechip
 
 V_DC = 0.4
@@ -8,20 +6,20 @@ TEST_TEMP = 27
 TEST_VDD = 1.8
 STEP_CODES = 4
 
-# zero input; the trim pins change at 4.5 and 6.5 us, and each setting is read over its last
+# zero input; the trim pins change at 3.5 and 5.5 us, and each setting is read over its last
 # three samples, from the slot after the change
-SEGMENTS = ((3.0e-6, 4.5e-6), (5.0e-6, 6.5e-6), (7.0e-6, 8.5e-6))
-STOP = "8.7u"
+SEGMENTS = ((2.0e-6, 3.5e-6), (4.0e-6, 5.5e-6), (6.0e-6, 7.5e-6))
+STOP = "7.7u"
 
 
 def pins_over_time(settings):
-    """Trim pin sources that step through (gain_pins, offset_pins) settings at 4.5 and 6.5 us."""
+    """Trim pin sources that step through (gain_pins, offset_pins) settings at 3.5 and 5.5 us."""
     lines = []
     for prefix, index in (("gain_trim", 0), ("offset_trim", 1)):
         for bit in range(4, -1, -1):
             levels = ["{vdd}" if setting[index] >> bit & 1 else "0" for setting in settings]
-            points = [f"0 {levels[0]}", f"4.5u {levels[0]}", f"4.51u {levels[1]}",
-                      f"6.5u {levels[1]}", f"6.51u {levels[2]}"]
+            points = [f"0 {levels[0]}", f"3.5u {levels[0]}", f"3.51u {levels[1]}",
+                      f"5.5u {levels[1]}", f"5.51u {levels[2]}"]
             lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 pwl({' '.join(points)})")
             lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
     return "\n".join(lines)
@@ -47,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("offset", main)

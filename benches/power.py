@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,8 @@ import wholechip
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TONE = "bx x 0 v = '0.5 * sin(6.283185307 * 25k * time)'"
-WINDOW = (4.5e-6, 6.5e-6)
-STOP = "6.55u"
+WINDOW = (3.5e-6, 5.5e-6)
+STOP = "5.55u"
 
 # the same circuit twice: once with the synthesised sequencer as transistors, for the
 # total, and once with the RTL through d_cosim, which draws nothing, for the analog part
@@ -19,7 +18,7 @@ vdd vdd 0 pwl(0 0 1u {{vdd}})
 iref vdd iref 10u
 vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n 14.625n 31.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
+vrst rst_src 0 pwl(0 0 1.5u 0 1.501u {{vdd}})
 rrst rst_src rst_n 1k
 vcm_dac cm 0 {{vdd/2}}
 {tone}
@@ -67,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("power", main)

@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 from ulua import measure, trim
@@ -7,7 +5,7 @@ import wholechip
 
 FULL_SCALE_STEP = 1.0
 FAST_TICK = 31.25e-9
-SLOW = 8
+SLOW = 4
 SLOTS = 26
 # slots before this one carry the release transient, which startup judges, not settling
 FIRST_SLOT = 8
@@ -23,7 +21,7 @@ def run(name, tick):
                 f"{times[1]:.6g} -0.5 {times[1] + 10e-9:.6g} 0.5)")
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
     body = wholechip.chip(x_source, f"{wholechip.RELEASE + 14e-6 * scale:.6g}", trims, save=SAVE,
-                          data=f"{name}.dat", tick=tick)
+                          data=f"{name}.dat", tick=tick, strict=True)
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
     edges = measure.falling_edges(columns["time"], columns["ov"], measure.logic_high(columns["ov"]) / 2)
@@ -58,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("settle", main)

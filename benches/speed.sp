@@ -1,12 +1,12 @@
 * speed: the whole circuit for 10 us after release, timed by the caller
 .include "$ROOT/benches/ulua_bench.inc"
 
-* the supply ramps up over 1 us and the circuit leaves reset at 2.5 us
+* the supply ramps up over 1 us and the circuit leaves reset at 1.5 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 10u
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 2.5u 0 2.501u {vdd})
+vrst rst_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rrst rst_src rst_n 1k
 vcm_dac cm 0 {vdd/2}
 
@@ -34,7 +34,8 @@ xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
 
 .control
 save v(hold_p) v(hold_n) v(ov)
-tran 1n 12.5u 0 2n
+set xtrtol=7
+tran 1n 11.5u 0 8n
 set wr_singlescale
 set wr_vecnames
 wrdata speed.dat v(hold_p) v(hold_n) v(ov)

@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 from ulua import measure, trim
@@ -7,14 +5,17 @@ import wholechip
 
 RAMP_END = 5e-6
 SLOT = 500e-9
+V_DC = 0.25
 BAND = 0.01
 LATCHED = 0.05
-STOP = "30u"
+STOP = "24u"
 SAVE = ("hold_p", "hold_n", "ov", "out_p", "out_n", "i(vdd)", "vdd",
         "xchip.xcore.a1_p", "xchip.xcore.a1_n", "xchip.xcore.a2_p", "xchip.xcore.a2_n")
 
-# the supply ramps from zero over 5 us; each circuit is released at its own tick after the ramp
+# the supply ramps from zero over 5 us and rst_n is released after the shortest reset that the
+# datasheet allows, 16 clock periods once vdd, iref and clk are valid
 SUPPLY = "vdd vdd 0 pwl(0 0 5u {vdd})"
+RELEASE = RAMP_END + 16 * 31.25e-9
 CAPACITORS_AT_VDD = """.ic v(xchip.xcore.xadb1.ta_p)={vdd} v(xchip.xcore.xadb1.ta_n)={vdd}
 + v(xchip.xcore.xadb1.tb_p)={vdd} v(xchip.xcore.xadb1.tb_n)={vdd}
 + v(xchip.xcore.xadb2.ta_p)={vdd} v(xchip.xcore.xadb2.ta_n)={vdd}
@@ -24,7 +25,7 @@ CAPACITORS_AT_VDD = """.ic v(xchip.xcore.xadb1.ta_p)={vdd} v(xchip.xcore.xadb1.t
 + v(xchip.xcore.xacc.sum_p)={vdd} v(xchip.xcore.xacc.sum_n)={vdd}
 + v(xchip.xcore.xacc.t5_p)={vdd} v(xchip.xcore.xacc.t5_n)={vdd}
 + v(xchip.xcore.xacc.t6_p)={vdd} v(xchip.xcore.xacc.t6_n)={vdd}"""
-CASES = (("empty", 5.5e-6, ""), ("charged", 6.1875e-6, CAPACITORS_AT_VDD))
+CASES = (("empty", ""), ("charged", CAPACITORS_AT_VDD))
 
 
 def settled_after(time, value, target, band):
@@ -42,17 +43,18 @@ def slot_average(time, value, start, stop):
     return edges + SLOT, averages
 
 
-def startup_time(name, release, initial):
+def startup_time(name, initial):
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
-    body = wholechip.chip("vx x 0 0", STOP, trims, save=SAVE, data=f"{name}.dat", release=release,
+    body = wholechip.chip(f"vx x 0 {V_DC}", STOP, trims, save=SAVE, data=f"{name}.dat", release=RELEASE,
                           supply=SUPPLY, extra=initial, uic=True)
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     return settling(measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE), name)
 
 
 def settling(columns, name):
-    """Latest time after the ramp at which a bias current or output common mode enters 1 % of
-    its final value; a common mode that ends more than LATCHED from vdd/2 is a latched block."""
+    """Latest time after the ramp at which a bias current, an OTA's output common mode or the held
+    output enters 1 % of its final value, and the held output's final value. A common mode that
+    ends more than LATCHED from vdd/2 is a latched block."""
     time = columns["time"]
     half_supply = columns["vdd"][-1] / 2
     worst = 0.0
@@ -75,17 +77,19 @@ def settling(columns, name):
         if abs(common[-1] - half_supply) > LATCHED:
             raise measure.MeasurementError(f"{name}: a common mode ends at {common[-1]:.3f} V")
         worst = max(worst, settled_after(edges, common, common[-1], BAND * common[-1]) - RAMP_END)
-    return worst
+
+    # the DC input through the whole signal path
+    samples = measure.held_samples(columns, delay=measure.AT_FALLING_EDGE)
+    final = samples.value[-1]
+    worst = max(worst, settled_after(samples.edge, samples.value, final, BAND * abs(final)) - RAMP_END)
+    return worst, final
 
 
 def main():
-    worst = max(wholechip.in_parallel(*(lambda case=case: startup_time(*case) for case in CASES)))
-    print(f"startup_us = {worst * 1e6:.3f}")
+    results = wholechip.in_parallel(*(lambda case=case: startup_time(*case) for case in CASES))
+    print(f"startup_us = {max(worst for worst, _ in results) * 1e6:.3f}")
+    print(f"dc_read_v = {max((read for _, read in results), key=lambda read: abs(read - V_DC)):.5f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("startup", main)

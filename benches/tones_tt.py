@@ -1,5 +1,3 @@
-import sys
-
 from ulua import measure, trim
 import wholechip
 
@@ -16,8 +14,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError) as error:
-        print(f"tones_tt: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("tones_tt", main)

@@ -1,5 +1,3 @@
-import sys
-
 from ulua import measure, trim
 import wholechip
 
@@ -30,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wholechip.SimulationError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"trimmed: {error}", file=sys.stderr)
-        sys.exit(1)
+    wholechip.run_bench("trimmed", main)

@@ -1,6 +1,10 @@
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +16,15 @@ INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
 class SimulationError(RuntimeError):
     pass
+
+
+def run_bench(name, main):
+    """A failed simulation, measurement or trim ends the bench with its reason and a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def inline(path):
@@ -51,8 +64,12 @@ def header_value(name):
     return float(match.group(1))
 
 
-def run(name, body, temp=None, vdd=None, outputs=()):
-    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output."""
+def run(name, body, temp=None, vdd=None, outputs=(), shared=False):
+    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output.
+
+    A shared run is one that other corners or temperatures of the same sign-off run would repeat
+    exactly (the trim pair at 27 C and 1.8 V). Its deck, less comments, and the sequencer's
+    compiled model make a key, and the first run under a key does the work for all."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
@@ -66,6 +83,33 @@ def run(name, body, temp=None, vdd=None, outputs=()):
     ]))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
+    if not shared:
+        return simulate(folder, deck, outputs)
+
+    text = "\n".join(line for line in deck.read_text().splitlines() if not line.startswith("*"))
+    key = hashlib.sha256(text.encode() + (ROOT / SEQUENCER_MODEL).read_bytes()).hexdigest()[:20]
+    store = folder.resolve().parents[2] / "shared_runs" / key
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (store / "done").exists():
+            simulate(folder, deck, outputs)
+            for output in outputs:
+                shutil.copy(folder / output, store / output)
+            (store / "done").write_text(f"{folder / deck.name}\n")
+        else:
+            for output in outputs:
+                shutil.copy(store / output, folder / output)
+            (folder / f"{name}.log").write_text(
+                f"the same deck ran as {(store / 'done').read_text().strip()}; its outputs were copied\n")
+    return folder
+
+
+SEQUENCER_MODEL = "build/seq/ulua_sequencer.vvp"
+
+
+def simulate(folder, deck, outputs):
+    name = deck.stem
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
@@ -95,20 +139,29 @@ def held(folder, name):
     return measure.held_samples(measure.read_wrdata(Path(folder) / name), delay=measure.AT_FALLING_EDGE)
 
 
-# the supply ramps up over 1 us and the circuit leaves reset at 2.5 us, once its bias has settled
-RELEASE = 2.5e-6
+# the supply ramps up over 1 us and the circuit leaves reset after the datasheet's shortest
+# reset, 16 clock periods
+RELEASE = 1.5e-6
 SUPPLY = "vdd vdd 0 pwl(0 0 1u {vdd})"
+
+# 1 ns clock edges; a 3 ns edge saves 13 % of the time points, but the step across it blurs the
+# instant at which the sequencer sees the clock, which read as -74 dBc of THD
+CLOCK_EDGE = 1e-9
 
 
 def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat", tick=31.25e-9,
-         release=RELEASE, supply=SUPPLY, extra="", uic=False):
-    """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage."""
+         release=RELEASE, supply=SUPPLY, extra="", uic=False, strict=False):
+    """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage.
+
+    ngspice lowers trtol to 1 for the co-simulated sequencer; the benches restore the default of 7
+    and let the step grow to a quarter of a clock period, which moves held samples by about 0.04 %.
+    A strict run (settling) keeps trtol at 1 and steps of at most 2 ns."""
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in save)
-    high = tick / 2 - 1e-9
+    high = tick / 2 - CLOCK_EDGE
     return "\n".join([
         supply,
         "iref vdd iref 10u",
-        f"vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n {high:.6g} {tick:.6g})",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {tick:.6g})",
         "rclk clk_src clk 50",
         f"vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {{vdd}})",
         "rrst rst_src rst_n 1k",
@@ -123,7 +176,8 @@ def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat"
         extra,
         ".control",
         f"save {vectors}",
-        f"tran 1n {stop} 0 {2 * tick / 31.25e-9:.6g}n" + (" uic" if uic else ""),
+        "" if strict else "set xtrtol=7",
+        f"tran 1n {stop} 0 {(2 if strict else 8) * tick / 31.25e-9:.6g}n" + (" uic" if uic else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {vectors}",
@@ -140,15 +194,15 @@ def window_mean(samples, start, stop, least=4):
 
 # one pair of swapped-sign DC inputs: +v_dc for periods 0 to 2 after release, then -v_dc;
 # each window holds the four samples that the FIR makes from one level alone
-PAIR_PLUS = (7.5e-6, 9.1e-6)
-PAIR_MINUS = (13.5e-6, 15.1e-6)
-PAIR_STOP = "15.2u"
+PAIR_PLUS = (6.5e-6, 8.1e-6)
+PAIR_MINUS = (12.5e-6, 14.1e-6)
+PAIR_STOP = "14.2u"
 
 
 def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None):
-    x_source = f"vx x 0 pwl(0 {v_dc} 8.5u {v_dc} 8.51u {-v_dc})"
+    x_source = f"vx x 0 pwl(0 {v_dc} 7.5u {v_dc} 7.51u {-v_dc})"
     folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins)),
-                 temp=temp, vdd=vdd, outputs=("held.dat",))
+                 temp=temp, vdd=vdd, outputs=("held.dat",), shared=True)
     samples = held(folder, "held.dat")
     return window_mean(samples, *PAIR_PLUS), window_mean(samples, *PAIR_MINUS)
 
@@ -165,12 +219,13 @@ def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
     return gain_code, offset_code
 
 
-# one tone a run, starting from a zero crossing 1 us after release; each window opens 8 us
-# later, once the FIR holds only that tone, and covers half a period of 25 and 50 kHz and
-# a tenth of a period of 5 kHz for the gain; harmonics and the image need a whole period
-TONE_START = 3.5e-6
-TONE_WINDOWS = {25e3: (11.5e-6, 31.5e-6), 50e3: (11.5e-6, 21.5e-6), 5e3: (11.5e-6, 31.5e-6)}
-WHOLE_PERIOD_WINDOW = {25e3: (11.5e-6, 51.5e-6)}
+# one tone a run, starting from a zero crossing 1 us after release; each window opens 6 us
+# later, once the FIR holds only that tone (the residue of the first periods is gone by
+# 5.5 us at tt), and covers half a period of 25 and 50 kHz and a tenth of a period of 5 kHz
+# for the gain; harmonics and the image need a whole period
+TONE_START = 2.5e-6
+TONE_WINDOWS = {25e3: (8.5e-6, 28.5e-6), 50e3: (8.5e-6, 18.5e-6), 5e3: (8.5e-6, 28.5e-6)}
+WHOLE_PERIOD_WINDOW = {25e3: (8.5e-6, 48.5e-6)}
 
 
 def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False):

@@ -58,6 +58,70 @@ faults at 90 to 100 minutes. The trimmed and offset benches, with eight and twen
 mismatch runs, hold most of it. This is the first thing to mend, because a machine with
 2 cores would not finish within CI's 120 minutes.
 
+The sign-off run outgrew CI's two hours
+---------------------------------------
+
+The CI run of commit 023d5ab spent 7,026 s in the specification check alone and was
+stopped at CI's 7,200 s before the faults ran. Timed again on an idle machine,
+``benches/speed.sp`` at tt (2.5 us in reset and 10 us running) took 352.7 s of analysis,
+about 28 CPU s/us, with 15,972 accepted time points and 51,395 iterations. The earlier
+figure of 13 s/us was not reproduced. A tick held about 30 time points: 13 around the
+rising clock edge and the switching that follows, and 9 around the falling edge, where
+nothing on chip moves but the clock source's breakpoints restart the step from 0.1 ns.
+
+Each change below was timed on a copy of the same deck at tt, with up to four
+simulations on the machine, and judged by the held samples against the first run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Setting
+     - Analysis (s)
+     - Time points
+     - Held samples against the first run
+   * - as committed: trtol forced to 1 by the co-simulated sequencer, steps of at most 2 ns
+     - 352.7
+     - 15,972
+     -
+   * - ``set xtrtol=7`` (ngspice's default trtol)
+     - 320.0
+     - 14,178
+     - at most 126 uV low in 350 mV, a gain change of about -0.04 %
+   * - and steps of at most 8 ns
+     - 272.2
+     - 11,312
+     - the same
+   * - and ``bypass=1``
+     - 245.5
+     - 11,313
+     - scattered by up to 186 uV, which THD would read, so not used
+   * - xtrtol, 8 ns, and 3 ns clock edges instead of 1 ns
+     - 196.1
+     - 9,782
+     - the same, shifted by the 1 ns later clock threshold, but see below
+
+The benches now use ngspice's default trtol and steps of up to 8 ns. The settle bench
+alone keeps trtol at 1 and 2 ns steps, because its accumulator figure at ss_cold
+(0.091 %) sits near its 0.1 % limit. tones_tt at tt moved from -0.0145, -0.0193 and
+-0.0230 dB to -0.0199, -0.0199 and -0.0242 dB (``signoff sim``) and ran at about 21 CPU
+s/us. The 3 ns clock edge was dropped: the trimmed bench at tt read -73.7 dBc of THD
+with it (third harmonic -75.4 dBc), and the same 25 kHz deck of mismatch sample 1 read
+-89.8 dBc with 1 ns edges. With a slow edge the step across the clock's threshold is
+long, so the instant at which the co-simulated sequencer sees the edge wanders from
+tick to tick, and the input is sampled with that timing error.
+
+The simulated time came down as well. The circuit leaves reset 16 clock periods after
+the supply ramp (1.5 us, was 2.5 us), which the startup bench shows to be enough at every
+corner. Each tone window opens 6 us after its tone starts instead of 8, because the
+residue of the first periods is gone 5.5 us after the start at tt. The slow clock of the
+settle bench is 4 times slower instead of 8. The trim pair at 27 C and 1.8 V is the same
+deck for both temperatures of an offset sample and for ss_hot and ss_cold of a trimmed
+sample, so the first run of such a deck serves the others (``shared=True`` in
+``benches/wholechip.py``, keyed on the deck less its comments and on the sequencer's
+compiled model). The offset bench thus runs ten pairs instead of twenty, and the trimmed
+bench six instead of eight.
+
 Startup judged against vdd/2 failed at ss, -40 C
 ------------------------------------------------
 

@@ -102,3 +102,41 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - blocks
      - Signal switches use nfet_01v8_lvt (L 0.15) and pfet_01v8_lvt (L 0.35).
      - ``benches/tg_ron.sp`` at ss_cold: largest on-resistance 7.74 k (ss_cold) and 2.15 k (tt) from 0.4 to 1.4 V for one gate, schematic, signoff sim.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two more cases. Both held for
+the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Item
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - SR1
+     - Released before its bias settles, a delay block can stay latched while the output
+       pins, which belong to the accumulator and its own CMFB, still sit at vcm, so a
+       start-up figure built from bias currents and the output common mode passes with
+       most of the signal path dead.
+     - The datasheet states the shortest reset, 16 clock periods once vdd, iref and clk
+       are valid, and the startup bench releases there. Its figure now waits for the
+       output common mode of all three OTAs and for the held output of a 0.25 V DC input,
+       and a common mode left more than 50 mV from vdd/2 fails the run. The held DC
+       reading is the project's own row ``startup_dc_read`` (0.21 to 0.29 V, the trim
+       procedure's acceptance).
+     - STARTUP_RESULT
+   * - SR2
+     - A retest after trimming with only the first reading's limits (gain 0.9 to 1.1,
+       offset within 15 mV) accepts a part whose codes never reached it, and a 7 mV part
+       given the wrong offset sign, which then reads 14 mV.
+     - The procedure already accepted a part only when the retest reads the gain within
+       one gain step of unity and the offset within one offset step of zero (half a step
+       of rounding and half a step for the reading's error and the step's own spread).
+     - ``tests/test_trim.py``: codes that never reach the part (gains 0.95 and 1.006,
+       offsets 8 and 1.2 mV) and the wrong sign on a 7 mV part are rejected, and a part
+       at the edge of the retest limits meets 0.2 dB and 3 mV. All pass.
+

@@ -228,3 +228,40 @@ def test_a_twos_complement_write_fails_verification():
                        lambda *pins: part.write(*twos_complement(*pins)), V_DC)
     assert part.written == (22, 0b11010)
     assert not result.accepted
+
+
+# a write that never reaches the part: the retest reads the part at mid-code again
+
+class UnwrittenPart(Part):
+    """The tester believes that it wrote the codes; the pins stay at mid-code."""
+
+    def measure(self, gain_pins, offset_pins):
+        return super().measure(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
+
+
+@pytest.mark.parametrize("gain, offset", [(0.95, 8e-3), (1.0, 8e-3), (0.95, 0.0), (1.006, 1.2e-3)])
+def test_codes_that_never_reach_the_part_are_rejected(gain, offset):
+    part = UnwrittenPart(gain, offset)
+    result = trim.trim(part.measure, part.write, V_DC)
+    assert part.written != (16, 0)
+    assert not result.accepted
+
+
+def test_a_wrong_sign_offset_code_on_a_7_mv_part_is_rejected():
+    part = Part(1.0, 7e-3)
+
+    def flip_sign(gain_pins, offset_pins):
+        return gain_pins, offset_pins ^ trim.OFFSET_SIGN
+
+    result = trim.trim(lambda *pins: part.measure(*flip_sign(*pins)),
+                       lambda *pins: part.write(*flip_sign(*pins)), V_DC)
+    assert result.after.offset == pytest.approx(14e-3, abs=0.5e-3)
+    assert not result.accepted
+
+
+def test_the_retest_limits_sit_inside_the_specification():
+    # one step either way: half a step of rounding and half a step for the reading's error
+    # and the step's own spread; a part at the edge still meets 0.2 dB and 3 mV
+    for code in range(trim.GAIN_CODE_MAX + 1):
+        assert 20 * math.log10(1 + trim.gain_step(code)) < 0.2 / 2
+        assert trim.offset_step(code) < 3e-3 / 2

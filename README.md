@@ -32,7 +32,7 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 | out_p, out_n | output, common mode vcm, valid at out_valid's falling edge and reset between slots |
 | out_valid | the next stage tracks while it is high and holds from its falling edge |
 | dac_load | the DAC updates on its rising edge, once each input period |
-| clk, rst_n | 32 MHz clock (16 ticks a 500 ns slot); asynchronous active-low reset |
+| clk, rst_n | 32 MHz clock (16 ticks a 500 ns slot); asynchronous active-low reset, held low for at least 16 clock periods once vdd, iref and clk are valid |
 | iref | 10 uA into the pin |
 | vcm | output common-mode reference, vdd/2 |
 | gain_trim[4:0] | offset binary, code 16 nominal, 0.52 % a step |
