@@ -30,7 +30,7 @@ xinterp vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm
 xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
 .control
 save i(vdd) v(ov)
-tran 1n {stop} 0 2n
+tran 1n {stop} 0 8n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat i(vdd) v(ov)
@@ -38,8 +38,8 @@ wrdata supply.dat i(vdd) v(ov)
 """
 
 
-def average_power(folder):
-    columns = measure.read_wrdata(Path(folder) / "supply.dat", vectors=("i(vdd)", "ov"))
+def average_power(folder, data):
+    columns = measure.read_wrdata(Path(folder) / data, vectors=("i(vdd)", "ov"))
     time, current = columns["time"], -columns["i(vdd)"]
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
     if time[-1] < WINDOW[1] or inside.sum() < 100:
@@ -55,11 +55,12 @@ def main():
     trims = wholechip.trim_pins(0b10000, 0)
     kit = f".include {KIT_CELLS}\n"
     interp = INTERP.format(root=wholechip.ROOT, tone=TONE, trims=trims, stop=STOP)
-    total = average_power(wholechip.run("interp", kit + interp, outputs=("supply.dat",)))
-    analog_body = wholechip.chip(TONE, STOP, trims, save=("ov",), data="supply.dat")
+    analog_body = wholechip.chip(TONE, STOP, trims, save=("ov",), data="analog.dat")
     analog_body = analog_body.replace("save v(ov)", "save i(vdd) v(ov)").replace(
-        "wrdata supply.dat v(ov)", "wrdata supply.dat i(vdd) v(ov)")
-    analog = average_power(wholechip.run("analog", kit + analog_body, outputs=("supply.dat",)))
+        "wrdata analog.dat v(ov)", "wrdata analog.dat i(vdd) v(ov)")
+    total, analog = wholechip.in_parallel(
+        lambda: average_power(wholechip.run("interp", kit + interp, outputs=("supply.dat",)), "supply.dat"),
+        lambda: average_power(wholechip.run("analog", kit + analog_body, outputs=("analog.dat",)), "analog.dat"))
     print(f"power_mw = {total * vdd * 1e3:.4f}")
     print(f"power_analog_mw = {analog * vdd * 1e3:.4f}")
     print(f"power_logic_mw = {(total - analog) * vdd * 1e3:.4f}")

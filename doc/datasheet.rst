@@ -102,6 +102,19 @@ the figure; signoff/pending lists every row that is not met or not built.
 
 The points are tones_tt of the same run (schematic, tt); the curve is the prototype.
 
+Start-up and reset
+------------------
+
+rst_n must be held low for at least 16 clk periods (0.5 us) once vdd, iref and clk are
+valid. In reset every OTA input is tied to vcmi and every output to vcm, and the common-mode
+loops keep refreshing. The first output slot after release starts S0 of input period 0, and
+the first three input periods are the response to a zero history. The startup bench ramps
+the supply over 5 us, releases rst_n after exactly that shortest reset, once from empty
+capacitors and once from summing nodes and tap capacitors at vdd, and applies a 0.25 V DC
+input throughout. Its figure is the time after the ramp at which the supply current, the
+output common mode of all three OTAs and the held output have all settled within 1 % of
+their final values.
+
 Capacitors and area
 -------------------
 

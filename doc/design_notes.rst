@@ -122,6 +122,26 @@ sample, so the first run of such a deck serves the others (``shared=True`` in
 compiled model). The offset bench thus runs ten pairs instead of twenty, and the trimmed
 bench six instead of eight.
 
+Offset before trim three times the budget
+-----------------------------------------
+
+In the CI run of commit 023d5ab mismatch sample 5 of the offset bench read -22.1 mV before
+trim (ss, 27 C, 1.8 V), outside the +/-15 mV that the trim procedure accepts, so the part
+was rejected. The plan allows 3 mV sigma at the output, and the accumulator passes 2.3
+times its OTA's input offset. ``benches/ota_offset.sp`` (the OTA in differential unity
+feedback, 50 mismatch samples) read 3.5 to 3.6 mV of input-referred sigma at tt, ss_hot
+and ss_cold. Shifting each gate by 1 mV and weighting by the kit's Vt sigma of each
+device split it into 2.9 mV from the 4 um2 NMOS loads and 2.4 mV from the low-Vt PMOS
+pair. The loads became W=16 L=4 at the same W/L, and the pair W=512 L=1, whose higher
+gm/Id also shrinks the loads' share. The second stage was widened to keep its current,
+the common-mode sense resistors shortened from 0.8 to 0.15 MOhm with 100 fF across each,
+because the loads' larger gates had left the common-mode loops 51 to 57 degrees. The same
+bench then read 0.87 to 0.91 mV, ota_ac kept every margin at 72 degrees or more with the
+DC gain unchanged or higher, and settle at ss_cold read 0.086 % for the accumulator. The
+pair's 1.1 pF of gate halves ADB2's crossover, whose settling at ss_hot grew from 0.004
+to 0.011 %. The row ``ota_offset`` of the project's configuration holds the sigma below
+1.3 mV.
+
 Startup judged against vdd/2 failed at ss, -40 C
 ------------------------------------------------
 

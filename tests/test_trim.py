@@ -205,14 +205,18 @@ def test_offset_outside_the_trim_range_is_rejected():
 
 # wrong writes
 
+def flip_sign(gain_pins, offset_pins):
+    return gain_pins, offset_pins ^ trim.OFFSET_SIGN
+
+
+def trim_with_wrong_sign(part):
+    return trim.trim(lambda *pins: part.measure(*flip_sign(*pins)),
+                     lambda *pins: part.write(*flip_sign(*pins)), V_DC)
+
+
 def test_a_wrong_sign_write_fails_verification():
     part = Part(1.03, 6.2e-3)
-
-    def flip_sign(gain_pins, offset_pins):
-        return gain_pins, offset_pins ^ trim.OFFSET_SIGN
-
-    result = trim.trim(lambda *pins: part.measure(*flip_sign(*pins)),
-                       lambda *pins: part.write(*flip_sign(*pins)), V_DC)
+    result = trim_with_wrong_sign(part)
     assert part.written == (22, 0b00110)
     assert not result.accepted
     assert result.offset_residual == pytest.approx(6.2e-3 * 48 / 49.5 + 6 * 0.048 / 49.5)
@@ -248,13 +252,7 @@ def test_codes_that_never_reach_the_part_are_rejected(gain, offset):
 
 
 def test_a_wrong_sign_offset_code_on_a_7_mv_part_is_rejected():
-    part = Part(1.0, 7e-3)
-
-    def flip_sign(gain_pins, offset_pins):
-        return gain_pins, offset_pins ^ trim.OFFSET_SIGN
-
-    result = trim.trim(lambda *pins: part.measure(*flip_sign(*pins)),
-                       lambda *pins: part.write(*flip_sign(*pins)), V_DC)
+    result = trim_with_wrong_sign(Part(1.0, 7e-3))
     assert result.after.offset == pytest.approx(14e-3, abs=0.5e-3)
     assert not result.accepted
 

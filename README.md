@@ -42,30 +42,29 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 ## Results
 
 Figures from the schematic netlists (xschem leaf cells, hand-written levels with estimated
-wire loads). Runs: ``signoff run signoff/ulua.toml`` of the committed tree (tones_tt,
-settle, startup, ota_ac, shape_5k) and ``signoff sim signoff/ulua.toml BENCH --corner C``
-for the rest, as named in the last column. tt is 1.80 V and 27 C, ss_hot 1.62 V and
-125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. signoff/pending lists what is
-not met or not built.
+wire loads), all from one ``signoff run signoff/ulua.toml``, RUN_NAME. tt is 1.80 V and
+27 C, ss_hot 1.62 V and 125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. Trimmed
+rows give both mismatch samples of each corner. signoff/pending lists what is not met or
+not built.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.015, -0.019, -0.023 | | | | tones_tt, signoff run |
-| settle_acc (%) | 0.1 | 0.0064 | 0.0205 | 0.0912 | 0.0101 | settle, signoff run |
-| settle_adb1, settle_adb2 (%) | 0.1 | 0.011, 0.008 | 0.015, 0.004 | 0.003, 0.005 | 0.013, 0.006 | settle, signoff run |
-| pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 71, 92, 85, 94 | 70, 91, 85, 96 | 76, 96, 89, 91 | 72, 92, 86, 91 | ota_ac, signoff run |
-| OTA DC gain (dB, for the record) | | 64.1 | 62.8 | 64.8 | 64.7 | ota_ac, signoff run |
-| startup (us after the ramp) | 50 | 24.5 | 3.5 | 8.0 | 4.5 | startup: waveforms of the signoff run (ss_cold: signoff sim), judged by the committed criterion |
-| shape_5k, 25k, 50k after trim (dB) | +/-0.25 | -0.017 to -0.012, -0.024 to -0.023, -0.025 to -0.022 | | | | trimmed, signoff sim, two samples |
-| shape_5k before the 25 kHz refit (dB) | +/-0.25 | -0.015, -0.016 | -0.015, -0.016 | -0.015, -0.017 | | trimmed, signoff run of commit 8521e65 |
-| gain_err_25k after trim (dB) | +/-0.2 | -0.024 to -0.023 | | | | trimmed, signoff sim, two samples |
-| image_475k (dBc) | -30 | -50.06 to -49.97 | | | | trimmed, signoff sim, two samples |
-| thd_25k (dBc) | -60 (stretch -70) | -81.3 to -79.5 | | | | trimmed, signoff sim, two samples |
-| offset after trim (mV), ten samples at 1.62 V, -40 and 125 C | +/-3 | | not measured: sample 5 reads -22.1 mV before trim, outside the trim range (pending) | | | offset, signoff sim |
-| offset trim step (mV, no mismatch) | (1 in the plan) | | 0.93 at 125 C | | | offset, signoff sim |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.008, 0.975, 0.033 | | | | power, signoff sim |
-| seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | | seq_bench, signoff run |
-
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.028, -0.026, -0.037 | | | |
+| settle_acc (%) | 0.1 | 0.0071 | 0.0099 | 0.0792 | 0.0327 |
+| settle_adb1, settle_adb2 (%) | 0.1 | 0.017, 0.012 | 0.015, 0.008 | 0.022, 0.005 | 0.014, 0.020 |
+| pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 74.5, 91.0, 85.7, 90.2 | 72.3, 90.2, 84.7, 94.3 | 73.6, 92.1, 87.5, 92.0 | 75.4, 91.1, 85.8, 85.9 |
+| OTA DC gain (dB, for the record) | | 64.6 | 63.6 | 65.1 | 64.8 |
+| startup (us after the ramp) | 50 | 7.0 | 6.5 | 9.5 | 6.5 |
+| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.2491 | 0.2493 | 0.2495 | 0.2488 |
+| shape_5k after trim (dB) | +/-0.25 | 0.017, 0.019 | -0.019, -0.013 | -0.013, -0.010 | 0.012, 0.013 |
+| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, 0.013 | -0.027, -0.027 | -0.019, -0.018 | 0.010, 0.006 |
+| shape_50k after trim (dB) | +/-0.25 | 0.009, 0.011 | -0.034, -0.030 | -0.026, -0.024 | 0.007, 0.007 |
+| image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.4 | -49.9, -50.0 | -50.3, -50.2 |
+| thd_25k (dBc) | -60 (stretch -70) | -82.4, -83.4 | -79.9, -76.6 | -79.3, -80.3 | -80.2, -77.6 |
+| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | OFFSET_RESULT | | |
+| ota_offset (mV sigma of 30 samples, project row) | 1.3 | OTAOFF_TT | OTAOFF_SSH | OTAOFF_SSC | OTAOFF_FF |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | POWER_RESULT | | | |
+| seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
 
 ## Using it
 
