@@ -25,77 +25,68 @@ Performance
 
 All figures below come from the schematic netlists, with estimated wire loads, at the
 four corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
-(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). "Run" names the sign-off command that made
-the figure; signoff/pending lists every row that is not met or not built.
+(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). They come from one ``signoff run`` of commit
+6dc94a2 (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
+lists every row that is not met or not built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 34 26
+   :widths: 34 12 54
 
    * - Figure
      - Limit
      - Result
-     - Run
    * - Gain against the prototype at 5, 25 and 50 kHz, mid-code trims, tt
      - +/-0.25 dB
-     - -0.015, -0.019 and -0.023 dB
-     - tones_tt, ``signoff run`` of commit 8521e65
+     - -0.028, -0.026 and -0.037 dB
    * - Accumulator settling at the end of its transfer
      - 0.1 %
-     - 0.006 (tt), 0.021 (ss_hot), 0.091 (ss_cold), 0.010 % (ff_cold)
-     - settle, same run
-   * - Delay-block settling at the end of tick 13
+     - 0.0071 (tt), 0.0099 (ss_hot), 0.0792 (ss_cold), 0.0327 % (ff_cold)
+   * - Delay-block settling at the end of tick 13, ADB1 and ADB2
      - 0.1 %
-     - at most 0.015 % (ADB1) and 0.008 % (ADB2)
-     - settle, same run
+     - at most 0.022 % (ADB1, ss_cold) and 0.020 % (ADB2, ff_cold)
    * - Loop phase margins, ADB1, ADB2, accumulator, common mode
      - 50 deg
-     - 69.9 to 75.5, 90.5 to 96.4, 84.8 to 89.4, 91.0 to 95.6 deg
-     - ota_ac, same run
+     - 72.3 to 75.4, 90.2 to 92.1, 84.7 to 87.5, 85.9 to 94.3 deg
    * - OTA DC gain with its loads
      - (60 dB in the plan)
-     - 62.8 to 64.8 dB
-     - ota_ac, same run
-   * - Startup after the supply ramp
+     - 63.6 to 65.1 dB
+   * - OTA input-referred offset, sigma of 30 mismatch samples
+     - 1.3 mV (own row)
+     - 0.79 (ss_hot) to 0.83 mV (ss_cold)
+   * - Startup after the supply ramp, shortest reset
      - 50 us
-     - 24.5 (tt), 3.5 (ss_hot), 8.0 (ss_cold), 4.5 us (ff_cold)
-     - startup, same run and ``signoff sim`` at ss_cold
-   * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples, tt
+     - 7.0 (tt), 6.5 (ss_hot), 9.5 (ss_cold), 6.5 us (ff_cold)
+   * - Held output for 0.25 V DC after start-up
+     - 0.21 to 0.29 V (own row)
+     - 0.2488 to 0.2495 V
+   * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples a corner
      - +/-0.25 dB
-     - -0.017 to -0.012, -0.024 to -0.023, -0.025 to -0.022 dB
-     - trimmed, ``signoff sim`` at tt
-   * - Gain error at 25 kHz after trim, tt
+     - -0.019 to 0.019, -0.027 to 0.015, -0.034 to 0.011 dB
+   * - Gain error at 25 kHz after trim
      - +/-0.2 dB
-     - -0.024 to -0.023 dB
-     - trimmed, ``signoff sim`` at tt
-   * - First image (475 kHz) of the 25 kHz tone, tt
+     - -0.027 to 0.015 dB
+   * - First image (475 kHz) of the 25 kHz tone
      - -30 dBc
-     - -50.06 to -49.97 dBc
-     - trimmed, ``signoff sim`` at tt
-   * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5, tt
-     - -60 dBc
-     - -81.3 to -79.5 dBc
-     - trimmed, ``signoff sim`` at tt
+     - -50.4 to -49.9 dBc
+   * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5
+     - -60 dBc (stretch -70)
+     - -83.4 to -76.6 dBc
    * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
      - +/-3 mV
-     - not measured: sample 5 reads -22.1 mV before trim and is rejected by the trim procedure
-     - offset, ``signoff sim``
-   * - Offset trim step at 1.62 V, 125 C
+     - -2.20 to 1.87 mV (before trim -7.09 to 3.54 mV, sigma 3.2 mV at -40 C)
+   * - Offset trim step at 1.62 V, -40 and 125 C
      - (about 1 mV in the plan)
-     - 0.93 mV
-     - offset, ``signoff sim`` without mismatch
+     - 0.82 to 1.01 mV
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
-     - 1.008, 0.975 and 0.033 mW
-     - power, ``signoff sim`` at tt
+     - 1.073, 1.040 and 0.033 mW
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
-     - seq_bench, same run
    * - Output noise, yield, model agreement
      - 350 uV, 95 %, 0.1 dB
      - not built (model)
-     -
 
 
 .. image:: passband_tt.png
@@ -135,10 +126,13 @@ The totals are counted from the netlists (both sides of every differential pair)
      - 11.4 pF
    * - CMFB sensing and reference capacitors, three loops
      - 3.6 pF
+   * - Phase-lead capacitors across each OTA's common-mode sense resistors, 2 x 100 fF
+       in each of three OTAs
+     - 0.6 pF
    * - vcm and vcmi decoupling in the bias network
      - 4.0 pF
    * - Total
-     - 51.6 pF
+     - 52.2 pF
 
 At the kit's 2 fF/um2 the MIM area is 0.026 mm2; the accumulator's 568 units on the
 5.8 um pitch that the plan gives take 0.019 mm2 of it. The macro's area will be reported

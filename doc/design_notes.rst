@@ -122,6 +122,42 @@ sample, so the first run of such a deck serves the others (``shared=True`` in
 compiled model). The offset bench thus runs ten pairs instead of twenty, and the trimmed
 bench six instead of eight.
 
+The whole run of commit 6dc94a2 (``.ci/run`` on a clean clone, 8 cores) took 84 minutes:
+4,558 s for the specification check and 486 s for the two faults. signoff keeps eight
+commands going at once, and each command runs its own simulations side by side. From
+the first to the last run of each bench, by the files in build/signoff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - settle
+     - 4 corners, 2 circuits each
+     - 17
+   * - startup
+     - 4 corners, 2 circuits each
+     - 25
+   * - tones_tt
+     - 3 tones
+     - 18
+   * - trimmed
+     - 8 samples, a pair and 3 tones each
+     - 41
+   * - offset
+     - 20 samples, 10 pairs and 20 zero-input runs
+     - 17
+   * - power
+     - 2 circuits, the one with the sequencer as transistors ends last
+     - 13
+   * - ota_ac, ota_offset, seq_bench
+     - AC, 120 operating points, Icarus
+     - under 1
+
+The 30 minutes of the plan would need the circuit near the plan's 3 to 5 CPU s/us,
+where it costs about 21.
+
 Offset before trim three times the budget
 -----------------------------------------
 
@@ -141,6 +177,19 @@ DC gain unchanged or higher, and settle at ss_cold read 0.086 % for the accumula
 pair's 1.1 pF of gate halves ADB2's crossover, whose settling at ss_hot grew from 0.004
 to 0.011 %. The row ``ota_offset`` of the project's configuration holds the sigma below
 1.3 mV.
+
+The offset bench read its settings during start-up
+--------------------------------------------------
+
+The first whole run of the offset bench (commit 03e423d) read an offset step of -2.7 to
++1.3 mV a code where 0.93 mV was expected, and trimmed offsets of up to -15 mV at -40 C.
+Its three trim settings were read 0.5 to 6 us after release, but at zero input the
+delay blocks' own offsets reach the output only once the taps read them, in the second
+and third input periods, and the held output swung from -30 mV back to its offset over
+that time. The first setting is now read from 7.5 us, and each over four samples, one of each
+polyphase output, from the second slot after the pins change. The same tree then read a
+step of 0.82 to 1.01 mV and offsets after trim of -2.20 to 1.87 mV (``signoff sim`` of
+offset at ss_hot, twenty runs).
 
 Startup judged against vdd/2 failed at ss, -40 C
 ------------------------------------------------

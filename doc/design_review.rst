@@ -21,47 +21,53 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        the sample.
      - blocks
      - out_valid is high in ticks 4 to 14, and the 1 pF is in every load budget.
-     - settle (next stage switched by out_valid, holding the previous sample). Met at every corner: settle_acc 0.0064 % (tt), 0.0205 % (ss_hot), 0.0912 % (ss_cold), 0.0101 % (ff_cold), schematic, signoff run of commit 8521e65.
+     - settle (next stage switched by out_valid, holding the previous sample). Met at every corner: settle_acc 0.0071 % (tt), 0.0099 % (ss_hot), 0.0792 % (ss_cold), 0.0327 % (ff_cold), schematic, ``signoff run`` of commit 6dc94a2.
    * - DR2
      - ADB1's loop (beta near 0.9, 4.6 to 5.3 pF of load) had 22 to 28 degrees.
      - blocks
      - Each delay block adds its own Miller capacitors (1000 fF for ADB1, 200 fF for
        ADB2), ADB2 uses 0.5 pF, and no slot loads ADB1 with more than 64 units.
-     - ota_ac at every corner and settle. Met at every corner: pm_adb1 69.9 to 75.5 degrees, pm_adb2 90.5 to 96.4, pm_acc 84.8 to 89.4, pm_cm 91.0 to 95.6; settle_adb1 at most 0.0153 %, schematic, same run.
+     - ota_ac at every corner and settle. Met at every corner: pm_adb1 72.3 to 75.4 degrees, pm_adb2 90.2 to 92.1, pm_acc 84.7 to 87.5, pm_cm 85.9 to 94.3; settle_adb1 at most 0.022 %, schematic, same run.
    * - DR3
      - A halved Miller capacitor in the accumulator left pm_acc above 60 degrees, so it
        could not be caught.
      - blocks
      - The circuit faults are an uncrossed negative tap (match_25k) and a feedback
        capacitor at twice its value (the model's yield row).
-     - ``uncrossed_tap`` in signoff/ulua.toml. Not seen here: the fault check runs only in a whole signoff run, and the run of commit 8521e65 was stopped before it. The prototype moves by +0.49 dB at 25 kHz with h0 and h1 uncrossed, against the 0.25 dB of the row. The feedback-capacitor fault
+     - ``uncrossed_tap`` in signoff/ulua.toml. Caught: the fault check of the signoff run of commit 6dc94a2 passed for both planted faults. The prototype moves by +0.49 dB at 25 kHz with h0 and h1 uncrossed, against the 0.25 dB of the row. The feedback-capacitor fault
        comes with the model and is listed in signoff/pending.
    * - DR4
      - A single-pole settling budget hid a 475 ns two-pole settling at 50 degrees.
      - blocks
      - 65 degrees in the accumulator's loop and 55 in each delay block's heaviest slot
        as design targets, with 50 degrees as the locked floor.
-     - ota_ac and settle at ss_hot and ss_cold. Met: settle_acc 0.0205 % at ss_hot and 0.0912 % at ss_cold, after the reset switches were widened (0.85 % before, see the design notes).
+     - ota_ac and settle at ss_hot and ss_cold. Met: settle_acc 0.0099 % at ss_hot and 0.0792 % at ss_cold, after the reset switches were widened (0.85 % before, see the design notes).
    * - DR5
      - A cold start could leave a flip-around delay block latched with its pair off.
      - blocks
      - In reset every OTA input is tied to vcmi, every output to vcm, each CMFB control
        node to its reference, every capacitor sits between its references, and release
        starts S0 of period 0.
-     - startup at every corner, from empty capacitors and from summing nodes at vdd, with
-       release at two ticks; the sequencer's reset test. startup_us 24.5 (tt), 3.5 (ss_hot), 8.0 (ss_cold), 4.5 (ff_cold) against 50, schematic, no block latched; seq_bench reports unknown_outputs = 0.
+     - startup at every corner, from empty capacitors and from summing nodes at vdd, released
+       after the shortest reset with a DC input applied (see SR1); the sequencer's reset
+       test. startup_us 7.0 (tt), 6.5 (ss_hot), 9.5 (ss_cold), 6.5 (ff_cold) against 50, no
+       block latched, the 0.25 V input read as 0.2488 to 0.2495 V, schematic, ``signoff run`` of commit 6dc94a2;
+       seq_bench reports unknown_outputs = 0.
    * - DR6
      - An FFT of the return-to-zero pin reads 2.8 dB low.
      - blocks
      - Benches read the next stage's sample as out_valid falls, never the pin.
      - ``tests/test_measure.py`` (a synthetic return-to-zero pin reads 0.00 dB through the
-       sampler path and the reset level on the raw pin): passes. tones_tt. match_5k, match_25k and match_50k read -0.0145, -0.0193 and -0.0230 dB at tt, schematic, signoff run of commit 8521e65.
+       sampler path and the reset level on the raw pin): passes. tones_tt. match_5k, match_25k and match_50k read -0.0277, -0.0262 and -0.0374 dB at tt, schematic, ``signoff run`` of commit 6dc94a2.
    * - DR7
      - A 1 mV offset step needs a 1.07 fF capacitor, below the smallest legal MIM.
      - costs margin
      - The step toggles 40 fF units between vtrim_p and vtrim_n (vcm +/- 12.7 mV).
-     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C. ``signoff sim`` without mismatch: 0.93 mV at ss, 1.62 V, 125 C. The ten-sample run was stopped after its pair readings showed sample 5 at -22.1 mV, which the procedure rejects; the row is pending. The step at
-       27 C and 1.8 V is not printed by a bench yet. DRC of the array waits for its layout.
+     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C: 0.82 to 1.01 mV over the
+       twenty runs, and the offset after trim -2.20 to 1.87 mV against +/-3 mV, schematic,
+       ``signoff run`` of commit 6dc94a2 and ``signoff sim`` of the same tree. It needed the smaller OTA offset and a
+       later reading window (design notes). The step at 27 C and 1.8 V is not printed by a
+       bench yet. DRC of the array waits for its layout.
    * - DR8
      - The trim procedure could write the wrong sign, units or encoding.
      - blocks
@@ -69,8 +75,9 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        second reading that accepts or rejects the part.
      - ``tests/test_trim.py`` (known answers, both orders, swapped polarity, volts against
        millivolts, two's complement, codes across zero, missing, empty, single,
-       non-finite and scaled readings, a wrong-sign write): passes. The trimmed and offset
-       benches use the first reading of the procedure and do not simulate the second.
+       non-finite and scaled readings, a wrong-sign write, codes that never reach the part,
+       see SR2): passes. The trimmed and offset benches use the first reading of the
+       procedure and do not simulate the second.
    * - DR9
      - Kind models has no DRC, LVS or extraction, so a layout fault could not run.
      - blocks
@@ -80,23 +87,28 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - Without mismatch samples the trimmed rows trimmed a perfect circuit.
      - blocks
      - The trimmed rows carry two mismatch samples at every corner.
-     - trimmed, two samples at each corner. Ran at tt, ss_hot and ss_cold with two samples each in the run of commit 8521e65 (ff_cold was cut short); its 25 kHz figures came from half a period and were wrong, so they were refitted over a whole period, see the design notes. With the whole-period fit, ``signoff sim`` at tt with both samples met every trimmed row: shapes -0.025 to -0.012 dB, gain error -0.024 dB, image -50.0 dBc, THD -79.5 dBc. The other corners were not rerun with the refit here.
+     - trimmed, two samples at each corner, harmonics and image fitted over a whole period
+       of 25 kHz. Every trimmed row met at every corner: shapes -0.034 to 0.019 dB, gain
+       error -0.027 to 0.015 dB, image -50.4 to -49.9 dBc, THD -83.4 to -76.6 dBc,
+       schematic, ``signoff run`` of commit 6dc94a2.
    * - DR11
      - 3,500 to 5,000 simulated microseconds at 3 to 5 CPU seconds each would not fit CI.
      - blocks
      - Speed measured first; short windows, one trim pair, one circuit a run.
-     - Timed runs at tt and ss_cold (``make speed``) and the CPU time of each bench are in
-       the design notes. make speed: 383.5 s (tt) and 346.5 s (ss_cold) of analysis for 12.5 us while eight other simulations ran; about 13 s/us at tt on a lighter load.
+     - Timed runs of ``benches/speed.sp`` at tt and the sign-off run's timeline are in the
+       design notes. The circuit costs about 28 CPU s/us as first committed and about 21
+       with the benches' settings, seven to nine times the plan's figure, so the whole
+       whole ``.ci/run`` of commit 6dc94a2 took 84 minutes on 8 cores (specification check 4,558 s, faults 486 s), not the 30 minutes that the plan aims at.
    * - DR12
      - d_cosim hides the sequencer's supply current.
      - costs margin
      - The power bench runs the synthesised sequencer as kit cells at transistor level.
-     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.008 mW in all, 0.975 mW analog and 0.033 mW for the sequencer, schematic, ``signoff sim`` at tt. The kit's cell netlists carry no junction areas, which a scratch copy with estimated areas showed to hide about 15 % of the sequencer's current.
+     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.073 mW in all, 1.040 mW analog and 0.033 mW for the sequencer, schematic, ``signoff run`` of commit 6dc94a2. The kit's cell netlists carry no junction areas, which a scratch copy with estimated areas showed to hide about 15 % of the sequencer's current.
    * - DR13
      - The capacitor total was undercounted.
      - costs margin
      - ADB2 uses 0.5 pF; every capacitor is listed.
-     - Capacitor total from the netlists in the datasheet. 51.6 pF in all, 0.026 mm2 of MIM at 2 fF/um2 (datasheet).
+     - Capacitor total from the netlists in the datasheet. 52.2 pF in all, 0.026 mm2 of MIM at 2 fF/um2 (datasheet).
    * - DR14
      - Standard-Vt transmission gates are off at mid-rail at ss, -40 C, 1.62 V.
      - blocks
@@ -128,7 +140,9 @@ the plan as written.
        and a common mode left more than 50 mV from vdd/2 fails the run. The held DC
        reading is the project's own row ``startup_dc_read`` (0.21 to 0.29 V, the trim
        procedure's acceptance).
-     - STARTUP_RESULT
+     - startup at every corner: 7.0 (tt), 6.5 (ss_hot), 9.5 (ss_cold) and 6.5 us (ff_cold)
+       against 50, and the 0.25 V input read as 0.2488 to 0.2495 V, schematic, ``signoff run`` of commit 6dc94a2. No
+       run was made with a planted latch, so the new criterion has not been seen to fail.
    * - SR2
      - A retest after trimming with only the first reading's limits (gain 0.9 to 1.1,
        offset within 15 mV) accepts a part whose codes never reached it, and a 7 mV part

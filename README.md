@@ -42,7 +42,7 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 ## Results
 
 Figures from the schematic netlists (xschem leaf cells, hand-written levels with estimated
-wire loads), all from one ``signoff run signoff/ulua.toml``, RUN_NAME. tt is 1.80 V and
+wire loads), all from one ``signoff run signoff/ulua.toml`` of commit 6dc94a2 (``.ci/run`` on a clean clone). tt is 1.80 V and
 27 C, ss_hot 1.62 V and 125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. Trimmed
 rows give both mismatch samples of each corner. signoff/pending lists what is not met or
 not built.
@@ -61,9 +61,10 @@ not built.
 | shape_50k after trim (dB) | +/-0.25 | 0.009, 0.011 | -0.034, -0.030 | -0.026, -0.024 | 0.007, 0.007 |
 | image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.4 | -49.9, -50.0 | -50.3, -50.2 |
 | thd_25k (dBc) | -60 (stretch -70) | -82.4, -83.4 | -79.9, -76.6 | -79.3, -80.3 | -80.2, -77.6 |
-| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | OFFSET_RESULT | | |
-| ota_offset (mV sigma of 30 samples, project row) | 1.3 | OTAOFF_TT | OTAOFF_SSH | OTAOFF_SSC | OTAOFF_FF |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | POWER_RESULT | | | |
+| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -2.20 to 1.87 (before trim -7.09 to 3.54) | | |
+| offset trim step (mV) | (1 in the plan) | | 0.82 to 1.01 | | |
+| ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.80 | 0.79 | 0.83 | 0.82 |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.073, 1.040, 0.033 | | | |
 | seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
 
 ## Using it
