@@ -7,9 +7,17 @@ CORNER := tt
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists seq test signoff sim demo speed plots clean
+.PHONY: all netlists seq python test signoff sim demo speed crossings thd plots clean
 
 all: netlists seq
+
+# the model, measurement and trim package with its plot and test extras
+python: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	python3 -m pip install -q --root-user-action=ignore --disable-pip-version-check -e ".[plot,test]"
+	@touch $@
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -30,19 +38,19 @@ $(BUILD)/seq/ulua_sequencer.spice: $(SEQ_RTL) synth/ulua_sequencer.ys synth/ulua
 	bash synth/ulua_sequencer.sh
 
 # unit tests of the model, measurement and trim code, and the sequencer's own bench
-test:
+test: python
 	python3 -m pytest -q
 	bash benches/seq_bench.sh
 
-signoff: all
+signoff: all python
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make sim BENCH=tones_tt CORNER=tt
-sim: all
+sim: all python
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole circuit at typical on a 25 kHz tone, with a plot of the held output
-demo: all
+demo: all python
 	python3 benches/demo.py
 
 clean:
@@ -54,6 +62,14 @@ speed: all
 	  signoff sim benches/speed.toml speed --corner $$corner > /dev/null; \
 	  grep -H 'Total analysis time' build/signoff/ulua_speed.sim.speed/spec/speed/$$corner/run.log; \
 	done
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+crossings: all python
+	signoff run benches/crossings.toml
+
+# THD of both mismatch samples of each corner with converged step control, outside CI
+thd: all python
+	signoff run benches/thd.toml
 
 # the datasheet's plots, from the prototype and the last sign-off run's values
 plots:

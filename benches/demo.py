@@ -9,6 +9,9 @@ import wholechip
 INPUT_AMPLITUDE = 0.5
 TONE = "bx x 0 v = '0.5 * (time > 2.5u ? sin(6.283185307 * 25k * (time - 2.5u)) : 0)'"
 WINDOW = wholechip.WHOLE_PERIOD_WINDOW[25e3]
+STOP = 48.7e-6
+# measured on the typical corner, one ngspice run on an otherwise idle core
+CPU_SECONDS_PER_MICROSECOND = 20
 FOLDER = wholechip.ROOT / "build" / "demo"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
@@ -31,7 +34,10 @@ def main():
     os.environ.update(SIGNOFF_DIR=str(FOLDER), SIGNOFF_HEADER=str(FOLDER / "header.spice"),
                       SIGNOFF_NETLIST=str(FOLDER / "cells.spice"))
 
-    body = wholechip.chip(TONE, "48.7u", wholechip.trim_pins(0b10000, 0))
+    minutes = STOP * 1e6 * CPU_SECONDS_PER_MICROSECOND / 60
+    print(f"simulating {STOP * 1e6:.1f} us of the whole circuit on transistors at tt, one ngspice run "
+          f"of about {minutes:.0f} minutes on one core; log in {FOLDER / 'demo.log'}", flush=True)
+    body = wholechip.chip(TONE, f"{STOP:.6g}", wholechip.trim_pins(0b10000, 0))
     samples = wholechip.held(wholechip.run("demo", body, outputs=("held.dat",)), "held.dat")
     fit = measure.fit_tone(samples.edge, samples.value, 25e3, start=WINDOW[0], stop=WINDOW[1])
     print(f"gain against the prototype = {measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, 25e3):.3f} dB")

@@ -4,21 +4,13 @@
 * A file that cannot be opened can leave ngspice waiting with no output, so a bench
 * using this include needs a time-out.
 
-.subckt ulua_seq_cosim clk rst_n dac_load out_valid acc_rst acc_xfer ota_rst cm1 cm2
+* clk_d and rst_n_d are digital nodes, driven by bench_logic_input or by a digital clock
+.subckt ulua_seq_cosim clk_d rst_n_d dac_load out_valid acc_rst acc_xfer ota_rst cm1 cm2
 + in_smp in_top adb1_smp_a adb1_top_a adb1_smp_b adb1_top_b adb1_flip_a adb1_flip_b
 + adb2_smp_a adb2_top_a adb2_smp_b adb2_top_b adb2_flip_a adb2_flip_b
 + adb1_sum_a adb1_sum_b adb2_sum_a adb2_sum_b smp_s_3 smp_s_2
 + smp_s_1 smp_s_0 top_s_3 top_s_2 top_s_1 top_s_0 dump_s_3 dump_s_2 dump_s_1 dump_s_0
 + vdd vss
-
-* inputs as fractions of the supply, switching at half of it
-bclk_unit clk_unit 0 v = v(clk, vss) / max(v(vdd, vss), 0.1)
-brst_n_unit rst_n_unit 0 v = v(rst_n, vss) / max(v(vdd, vss), 0.1)
-ain [clk_unit rst_n_unit] [clk_d rst_n_d] seq_in_bridge
-
-* one threshold, so that a clock edge never passes through x, which Icarus
-* would count as a second rising edge
-.model seq_in_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 
 * rtl in Icarus
 aseq [clk_d rst_n_d] [ dac_load_d out_valid_d acc_rst_d acc_xfer_d ota_rst_d cm1_d cm2_d
@@ -87,3 +79,11 @@ bdump_s_1 dump_s_1 vss v = v(dump_s_1_unit) * v(vdd, vss)
 bdump_s_0 dump_s_0 vss v = v(dump_s_0_unit) * v(vdd, vss)
 
 .ends ulua_seq_cosim
+
+* a logic pin as the RTL sees it, switching at half the supply; one threshold, so that an
+* edge never passes through x, which Icarus would count as a second edge
+.subckt bench_logic_input pin pin_d vdd vss
+bunit unit vss v = v(pin, vss) / max(v(vdd, vss), 0.1)
+abridge [unit] [pin_d] bench_threshold
+.model bench_threshold adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+.ends bench_logic_input

@@ -21,7 +21,7 @@ def run(name, tick):
                 f"{times[1]:.6g} -0.5 {times[1] + 10e-9:.6g} 0.5)")
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
     body = wholechip.chip(x_source, f"{wholechip.RELEASE + 14e-6 * scale:.6g}", trims, save=SAVE,
-                          data=f"{name}.dat", tick=tick, strict=True)
+                          data=f"{name}.dat", tick=tick, accuracy="strict")
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
     edges = measure.falling_edges(columns["time"], columns["ov"], measure.logic_high(columns["ov"]) / 2)

@@ -6,8 +6,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 10u
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clk_src clk 50
+xclk_in clk clk_d vdd 0 bench_logic_input
 vrst rst_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rrst rst_src rst_n 1k
+xrst_in rst_n rst_n_d vdd 0 bench_logic_input
 vcm_dac cm 0 {vdd/2}
 
 * the tone plan: 25 kHz from 3.5 us, 50 kHz from 31.5 us, 5 kHz from 49.5 us, each from a zero crossing
@@ -27,7 +29,7 @@ vo2 offset_trim2 0 0
 vo1 offset_trim1 0 0
 vo0 offset_trim0 0 0
 
-xchip vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm
+xchip vdd 0 iref clk_d rst_n_d in_p in_n out_p out_n ov dac_load vcm
 + gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
 + offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0 bench_chip
 xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage

@@ -8,7 +8,7 @@ SLOT = 500e-9
 V_DC = 0.25
 BAND = 0.01
 LATCHED = 0.05
-STOP = "24u"
+STOP = "20u"
 SAVE = ("hold_p", "hold_n", "ov", "out_p", "out_n", "i(vdd)", "vdd",
         "xchip.xcore.a1_p", "xchip.xcore.a1_n", "xchip.xcore.a2_p", "xchip.xcore.a2_n")
 
@@ -46,7 +46,7 @@ def slot_average(time, value, start, stop):
 def startup_time(name, initial):
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
     body = wholechip.chip(f"vx x 0 {V_DC}", STOP, trims, save=SAVE, data=f"{name}.dat", release=RELEASE,
-                          supply=SUPPLY, extra=initial, uic=True)
+                          supply=SUPPLY, extra=initial, uic=True, clock="digital")
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     return settling(measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE), name)
 

@@ -6,11 +6,12 @@ INPUT_AMPLITUDE = 0.5
 
 def main():
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
-    tones = ((25e3, "match_25k_db"), (50e3, "match_50k_db"), (5e3, "match_5k_db"))
-    fits = wholechip.in_parallel(*(lambda frequency=frequency: wholechip.tone_fit(frequency, trims, INPUT_AMPLITUDE)
-                                   for frequency, _ in tones))
-    for (frequency, figure), fit in zip(tones, fits):
-        print(f"{figure} = {measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, frequency):.4f}")
+    fit_25k, (gain_5k, gain_50k) = wholechip.in_parallel(
+        lambda: wholechip.tone_fit(25e3, trims, INPUT_AMPLITUDE, clock="digital"),
+        lambda: wholechip.paired_gains(trims, INPUT_AMPLITUDE))
+    print(f"match_25k_db = {measure.gain_db(fit_25k.amplitude, INPUT_AMPLITUDE, 25e3):.4f}")
+    print(f"match_50k_db = {gain_50k:.4f}")
+    print(f"match_5k_db = {gain_5k:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,11 +8,11 @@
 
 .param seq_vvp="$ROOT/build/seq/ulua_sequencer.vvp"
 
-* the macro with its sequencer run from the RTL through d_cosim
-.subckt bench_chip vdd vss iref clk rst_n in_p in_n out_p out_n out_valid dac_load vcm
+* the macro with its sequencer run from the RTL through d_cosim; clk_d and rst_n_d are digital
+.subckt bench_chip vdd vss iref clk_d rst_n_d in_p in_n out_p out_n out_valid dac_load vcm
 + gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
 + offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0
-xseq clk rst_n q_dac_load q_out_valid q_acc_rst q_acc_xfer q_ota_rst q_cm1 q_cm2 q_in_smp q_in_top
+xseq clk_d rst_n_d q_dac_load q_out_valid q_acc_rst q_acc_xfer q_ota_rst q_cm1 q_cm2 q_in_smp q_in_top
 + q_adb1_smp_a q_adb1_top_a q_adb1_smp_b q_adb1_top_b q_adb1_flip_a q_adb1_flip_b
 + q_adb2_smp_a q_adb2_top_a q_adb2_smp_b q_adb2_top_b q_adb2_flip_a q_adb2_flip_b
 + q_adb1_sum_a q_adb1_sum_b q_adb2_sum_a q_adb2_sum_b

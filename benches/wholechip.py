@@ -1,8 +1,5 @@
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,12 +16,17 @@ class SimulationError(RuntimeError):
 
 
 def run_bench(name, main):
-    """A failed simulation, measurement or trim ends the bench with its reason and a non-zero exit."""
+    """A failed simulation, measurement or trim ends the bench with its reason and a non-zero exit.
+
+    The bench also prints the CPU time (user and system) of each ngspice run and of all of them."""
     try:
         main()
     except (SimulationError, measure.MeasurementError, trim.TrimError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    for deck, seconds in CPU_SECONDS.items():
+        print(f"cpu_{deck}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(CPU_SECONDS.values()):.1f}")
 
 
 def inline(path):
@@ -64,12 +66,8 @@ def header_value(name):
     return float(match.group(1))
 
 
-def run(name, body, temp=None, vdd=None, outputs=(), shared=False):
-    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output.
-
-    A shared run is one that other corners or temperatures of the same sign-off run would repeat
-    exactly (the trim pair at 27 C and 1.8 V). Its deck, less comments, and the sequencer's
-    compiled model make a key, and the first run under a key does the work for all."""
+def run(name, body, temp=None, vdd=None, outputs=()):
+    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
@@ -83,39 +81,24 @@ def run(name, body, temp=None, vdd=None, outputs=(), shared=False):
     ]))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    if not shared:
-        return simulate(folder, deck, outputs)
-
-    text = "\n".join(line for line in deck.read_text().splitlines() if not line.startswith("*"))
-    key = hashlib.sha256(text.encode() + (ROOT / SEQUENCER_MODEL).read_bytes()).hexdigest()[:20]
-    store = folder.resolve().parents[2] / "shared_runs" / key
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (store / "done").exists():
-            simulate(folder, deck, outputs)
-            for output in outputs:
-                shutil.copy(folder / output, store / output)
-            (store / "done").write_text(f"{folder / deck.name}\n")
-        else:
-            for output in outputs:
-                shutil.copy(store / output, folder / output)
-            (folder / f"{name}.log").write_text(
-                f"the same deck ran as {(store / 'done').read_text().strip()}; its outputs were copied\n")
-    return folder
+    return simulate(folder, deck, outputs)
 
 
-SEQUENCER_MODEL = "build/seq/ulua_sequencer.vvp"
+# CPU seconds of each ngspice run of this bench, by deck
+CPU_SECONDS = {}
 
 
 def simulate(folder, deck, outputs):
     name = deck.stem
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation(s)? aborted|timestep too small",
+    if process.returncode != 0 or re.search(r"^\s*Error|simulation(s)? aborted|timestep too small",
                                            text, re.IGNORECASE | re.MULTILINE):
         raise SimulationError(f"ngspice failed on {deck}, see {log}")
     for output in outputs:
@@ -149,35 +132,78 @@ SUPPLY = "vdd vdd 0 pwl(0 0 1u {vdd})"
 CLOCK_EDGE = 1e-9
 
 
-def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat", tick=31.25e-9,
-         release=RELEASE, supply=SUPPLY, extra="", uic=False, strict=False):
-    """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage.
+def clock_source(kind, tick):
+    """The bench clock: a pulse source through 50 ohm, or a digital clock that only the sequencer sees.
 
-    ngspice lowers trtol to 1 for the co-simulated sequencer; the benches restore the default of 7
-    and let the step grow to a quarter of a clock period, which moves held samples by about 0.04 %.
-    A strict run (settling) keeps trtol at 1 and steps of at most 2 ns."""
+    The digital clock sets no breakpoints of its own in the analog solution, which halves the
+    time points but leaves numerical error near 1e-4 in the held samples. It serves DC
+    readings and the 5 and 50 kHz gains, never THD or settling. It starts high (init_phase
+    180), so its rising edges fall 0.5 ns after each period begins, where the pulse crosses
+    vdd/2."""
+    if kind == "pulse":
+        high = tick / 2 - CLOCK_EDGE
+        return "\n".join([
+            f"vclk clk_src 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {tick:.6g})",
+            "rclk clk_src clk 50",
+            "xclk_in clk clk_d vdd 0 bench_logic_input",
+        ])
+    if kind == "digital":
+        frequency = 1 / tick
+        return "\n".join([
+            "vclk_rate clk_rate 0 0",
+            "aclk clk_rate clk_d bench_clock",
+            f".model bench_clock d_osc(cntl_array=[-1 1] freq_array=[{frequency:.9g} {frequency:.9g}]",
+            "+ duty_cycle=0.5 init_phase=180 rise_delay=0.5n fall_delay=0.5n)",
+            "* Icarus cannot step back: a time step that ends on a clock edge and is then rejected",
+            "* leaves it ahead of the analog time (a time reversal). This sawtooth puts a breakpoint",
+            "* 0.4 ns before every rising edge, so the step that ends on the edge stays short.",
+            f"vpace pace 0 pwl(0 1 0.1n 0 {tick:.6g} 1) r=0",
+            "rpace pace 0 1k",
+        ])
+    raise ValueError(f"no clock of kind {kind}")
+
+
+# step control: (lines before tran, largest step at the 32 MHz clock in ns). ngspice lowers trtol
+# to 1 for the co-simulated sequencer; the screening setting restores the default of 7 and lets
+# the step grow to a quarter of a clock period, which moves held samples by about 0.04 %. The
+# strict setting (settling) keeps trtol at 1 with 2 ns steps, and the converged setting, which
+# a further tightening no longer moves, adds reltol 1e-4 with 1 ns steps.
+STEP_CONTROL = {
+    "screen": (["set xtrtol=7"], 8),
+    "strict": ([], 2),
+    "converged": (["option reltol=1e-4"], 1),
+}
+
+
+def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat", tick=31.25e-9,
+         release=RELEASE, supply=SUPPLY, extra="", uic=False, accuracy="screen", clock="pulse"):
+    """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage."""
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in save)
-    high = tick / 2 - CLOCK_EDGE
+
+    # rst_n rises half a clock period after the release time, so that it never races the
+    # clock edge that would otherwise fall on the same instant
+    rise = release + tick / 2
+    settings, largest_step = STEP_CONTROL[accuracy]
     return "\n".join([
         supply,
         "iref vdd iref 10u",
-        f"vclk clk_src 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {tick:.6g})",
-        "rclk clk_src clk 50",
-        f"vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {{vdd}})",
+        clock_source(clock, tick),
+        f"vrst rst_src 0 pwl(0 0 {rise:.6g} 0 {rise + 1e-9:.6g} {{vdd}})",
         "rrst rst_src rst_n 1k",
+        "xrst_in rst_n rst_n_d vdd 0 bench_logic_input",
         "vcm_dac cm 0 {vdd/2}",
         x_source,
         "xdac x dac_load in_p in_n cm 0 bench_dac",
         trims,
-        "xchip vdd 0 iref clk rst_n in_p in_n out_p out_n ov dac_load vcm",
+        "xchip vdd 0 iref clk_d rst_n_d in_p in_n out_p out_n ov dac_load vcm",
         "+ gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0",
         "+ offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0 bench_chip",
         "xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage",
         extra,
         ".control",
         f"save {vectors}",
-        "" if strict else "set xtrtol=7",
-        f"tran 1n {stop} 0 {(2 if strict else 8) * tick / 31.25e-9:.6g}n" + (" uic" if uic else ""),
+        *settings,
+        f"tran 1n {stop} 0 {largest_step * tick / 31.25e-9:.6g}n" + (" uic" if uic else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {vectors}",
@@ -201,8 +227,8 @@ PAIR_STOP = "14.2u"
 
 def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None):
     x_source = f"vx x 0 pwl(0 {v_dc} 7.5u {v_dc} 7.51u {-v_dc})"
-    folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins)),
-                 temp=temp, vdd=vdd, outputs=("held.dat",), shared=True)
+    folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins), clock="digital"),
+                 temp=temp, vdd=vdd, outputs=("held.dat",))
     samples = held(folder, "held.dat")
     return window_mean(samples, *PAIR_PLUS), window_mean(samples, *PAIR_MINUS)
 
@@ -214,30 +240,50 @@ def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
     gain_pins, offset_pins = trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0)
     reading = trim.check_reading(trim.read_pair(
         measure_pair("pair", v_dc, gain_pins, offset_pins, temp=test_temp, vdd=test_vdd), v_dc))
+    print(f"test_gain = {reading.gain:.5f}")
+    print(f"test_offset_mv = {reading.offset * 1e3:.3f}")
     gain_code = trim.gain_code_for(reading)
     offset_code = trim.offset_code_for(reading, gain_code)
     return gain_code, offset_code
 
 
-# one tone a run, starting from a zero crossing 1 us after release; each window opens 6 us
-# later, once the FIR holds only that tone (the residue of the first periods is gone by
-# 5.5 us at tt), and covers half a period of 25 and 50 kHz and a tenth of a period of 5 kHz
-# for the gain; harmonics and the image need a whole period
+# tones start from a zero crossing 1 us after release; each window opens 6 us later, once the
+# FIR holds only the tones (the residue of the first periods is gone by 5.5 us at tt), and
+# covers half a period of 25 kHz, a whole period of 50 kHz and a tenth of a period of 5 kHz
+# for the gains; harmonics and the image need a whole period
 TONE_START = 2.5e-6
-TONE_WINDOWS = {25e3: (8.5e-6, 28.5e-6), 50e3: (8.5e-6, 18.5e-6), 5e3: (8.5e-6, 28.5e-6)}
+GAIN_WINDOW = (8.5e-6, 28.5e-6)
 WHOLE_PERIOD_WINDOW = {25e3: (8.5e-6, 48.5e-6)}
 
+# the 5 and 50 kHz gains share one run at half amplitude each, so the sum keeps the full-scale
+# peak; neither tone's harmonics nor their intermodulation fall on the other tone
+PAIRED_TONES = (5e3, 50e3)
 
-def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False):
-    """Run one 1 Vpp differential tone through the circuit and fit the next stage's samples."""
-    start, stop = WHOLE_PERIOD_WINDOW[frequency] if harmonics else TONE_WINDOWS[frequency]
-    x_source = (f"bx x 0 v = '{amplitude} * (time > {TONE_START:.6g} ? "
-                f"sin(6.283185307 * {frequency:.6g} * (time - {TONE_START:.6g})) : 0)'")
-    name = f"tone_{frequency / 1e3:g}k"
-    folder = run(name, chip(x_source, f"{stop + 0.2e-6:.6g}", trims, data=f"{name}.dat"),
-                 outputs=(f"{name}.dat",))
+
+def tone_run(name, tones, trims, stop, clock, accuracy="screen"):
+    """Run the circuit on a sum of (frequency, amplitude) sines and return the next stage's samples."""
+    terms = " + ".join(f"{amplitude:.6g} * sin(6.283185307 * {frequency:.6g} * (time - {TONE_START:.6g}))"
+                       for frequency, amplitude in tones)
+    x_source = f"bx x 0 v = '(time > {TONE_START:.6g} ? {terms} : 0)'"
+    body = chip(x_source, f"{stop + 0.2e-6:.6g}", trims, data=f"{name}.dat", clock=clock, accuracy=accuracy)
+    folder = run(name, body, outputs=(f"{name}.dat",))
     samples = held(folder, f"{name}.dat")
     if samples.edge[-1] < stop - 1e-6:
         raise measure.MeasurementError(f"{name}: the record ends at {samples.edge[-1]:.3g} s")
+    return samples
+
+
+def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False, clock="pulse", accuracy="screen"):
+    """One 1 Vpp differential tone through the circuit, fitted on the next stage's samples."""
+    start, stop = WHOLE_PERIOD_WINDOW[frequency] if harmonics else GAIN_WINDOW
+    samples = tone_run(f"tone_{frequency / 1e3:g}k", [(frequency, amplitude)], trims, stop, clock, accuracy)
     return measure.fit_tone(samples.edge, samples.value, frequency, harmonics=harmonics,
                             image=image, start=start, stop=stop)
+
+
+def paired_gains(trims, amplitude=0.5, clock="digital"):
+    """Gains against the prototype at 5 and 50 kHz, in dB, from one run of both tones."""
+    tones = [(frequency, amplitude / 2) for frequency in PAIRED_TONES]
+    samples = tone_run("tones_5k_50k", tones, trims, GAIN_WINDOW[1], clock)
+    fitted = measure.fit_tones(samples.edge, samples.value, PAIRED_TONES, *GAIN_WINDOW)
+    return [measure.gain_db(out, amplitude / 2, frequency) for out, frequency in zip(fitted, PAIRED_TONES)]

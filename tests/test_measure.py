@@ -130,6 +130,31 @@ def test_fit_over_part_of_a_5_khz_period():
     assert fit.harmonics == {}
 
 
+def test_two_tones_in_one_window_in_both_orders():
+    edges = 8.5e-6 + np.arange(41) * SLOT
+    for first, second in ((0.25, 0.125), (0.125, 0.25)):
+        samples = (0.003 + first * np.cos(2 * np.pi * 5e3 * edges + 0.4)
+                   + second * np.cos(2 * np.pi * 50e3 * edges - 1.1))
+        low, high = measure.fit_tones(edges, samples, (5e3, 50e3), start=8.5e-6, stop=28.5e-6)
+        assert low == pytest.approx(first, rel=1e-6)
+        assert high == pytest.approx(second, rel=1e-6)
+        assert measure.fit_tones(edges, samples, (50e3, 5e3)) == pytest.approx([second, first], rel=1e-6)
+
+
+def test_two_tone_fit_rejects_bad_input():
+    edges = np.arange(41) * SLOT
+    samples = np.cos(2 * np.pi * 5e3 * edges)
+    with pytest.raises(MeasurementError, match="not distinct"):
+        measure.fit_tones(edges, samples, (5e3, 5e3))
+    with pytest.raises(MeasurementError, match="not positive"):
+        measure.fit_tones(edges, samples, (5e3, -50e3))
+    samples[7] = np.inf
+    with pytest.raises(MeasurementError, match="non-finite"):
+        measure.fit_tones(edges, samples, (5e3, 50e3))
+    with pytest.raises(MeasurementError, match="more than"):
+        measure.fit_tones(edges[:4], np.zeros(4), (5e3, 50e3))
+
+
 def test_fit_needs_enough_samples_and_clean_data():
     edges = np.arange(12) * SLOT
     with pytest.raises(MeasurementError, match="more than"):

@@ -128,32 +128,26 @@ class ToneFit:
     samples: int
 
 
-def fit_tone(time, value, frequency, harmonics=HARMONICS, image=True, start=None, stop=None,
-             output_rate=prototype.OUTPUT_RATE):
-    """Least-squares fit of DC, the tone, its harmonics and its first image, all jointly.
-
-    The window is start <= time <= stop. Nothing assumes a whole number of periods,
-    so a window that covers part of a period is fitted as it stands. Amplitudes are
-    peak values, the phase is that of a cosine at time zero.
-    """
+def _window(time, value, start, stop):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape:
         raise MeasurementError("time and value differ in length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("non-finite held sample")
-    if not np.isfinite(frequency) or frequency <= 0:
-        raise MeasurementError(f"tone frequency {frequency} is not positive")
     window = np.ones(len(time), dtype=bool)
     if start is not None:
         window &= time >= start
     if stop is not None:
         window &= time <= stop
-    time, value = time[window], value[window]
+    return time[window], value[window]
 
-    tones = [frequency] + [order * frequency for order in harmonics]
-    if image:
-        tones.append(prototype.image_frequency(frequency, output_rate))
+
+def _solve(time, value, tones):
+    """DC and a cosine and sine of each tone, fitted jointly by least squares."""
+    for tone in tones:
+        if not np.isfinite(tone) or tone <= 0:
+            raise MeasurementError(f"tone frequency {tone} is not positive")
     columns = [np.ones_like(time)]
     for tone in tones:
         columns += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
@@ -163,10 +157,26 @@ def fit_tone(time, value, frequency, harmonics=HARMONICS, image=True, start=None
     solution, _, rank, _ = np.linalg.lstsq(design, value, rcond=None)
     if rank < design.shape[1]:
         raise MeasurementError("the window cannot separate the fitted tones")
+    residual = value - design @ solution
+    return solution, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_tone(time, value, frequency, harmonics=HARMONICS, image=True, start=None, stop=None,
+             output_rate=prototype.OUTPUT_RATE):
+    """Least-squares fit of DC, the tone, its harmonics and its first image, all jointly.
+
+    The window is start <= time <= stop. Nothing assumes a whole number of periods,
+    so a window that covers part of a period is fitted as it stands. Amplitudes are
+    peak values, the phase is that of a cosine at time zero.
+    """
+    time, value = _window(time, value, start, stop)
+    tones = [frequency] + [order * frequency for order in harmonics]
+    if image:
+        tones.append(prototype.image_frequency(frequency, output_rate))
+    solution, residual_rms = _solve(time, value, tones)
 
     cosine, sine = solution[1::2], solution[2::2]
     amplitude = np.hypot(cosine, sine)
-    residual = value - design @ solution
     return ToneFit(
         frequency=frequency,
         dc=float(solution[0]),
@@ -174,9 +184,18 @@ def fit_tone(time, value, frequency, harmonics=HARMONICS, image=True, start=None
         phase=float(np.arctan2(-sine[0], cosine[0])),
         harmonics={order: float(a) for order, a in zip(harmonics, amplitude[1:])},
         image=float(amplitude[-1]) if image else float("nan"),
-        residual_rms=float(np.sqrt(np.mean(residual ** 2))),
+        residual_rms=residual_rms,
         samples=len(time),
     )
+
+
+def fit_tones(time, value, frequencies, start=None, stop=None):
+    """Peak amplitudes of several tones fitted jointly with DC over the window, in the given order."""
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasurementError(f"the tones {frequencies} are not distinct")
+    time, value = _window(time, value, start, stop)
+    solution, _ = _solve(time, value, list(frequencies))
+    return [float(a) for a in np.hypot(solution[1::2], solution[2::2])]
 
 
 def _positive(value, what):

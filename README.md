@@ -71,15 +71,14 @@ not built.
 
 The project needs the sign-off command `signoff`, installed on the machines where it is
 built, together with ngspice 45, xschem, Icarus Verilog, Yosys and the SKY130 kit in
-`$PDK_ROOT`. Python needs numpy and scipy, and matplotlib for the plots:
-
-```
-python3 -m pip install -e ".[plot,test]"
-```
+`$PDK_ROOT`. Python needs numpy and scipy, and matplotlib and pytest for the plots and
+tests. Every make target that runs Python first installs the package with those extras
+(`python3 -m pip install -e ".[plot,test]"`), so nothing has to be installed by hand.
 
 The main job simulates the whole circuit on transistors at the typical corner with a
 1 Vpp differential 25 kHz tone, prints its gain against the prototype, its 475 kHz image
-and its THD, and writes `build/demo/tone_25k.png`:
+and its THD, and writes `build/demo/tone_25k.png`. It states before it starts that it
+simulates 48.7 us in one ngspice run of about a quarter of an hour on one core:
 
 ```
 make demo
@@ -93,8 +92,12 @@ make test
 
 `make signoff` builds everything and runs `signoff run signoff/ulua.toml`. Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
-in `signoff/pending` with its reason. The Makefile lists the other views (netlists,
-sequencer, single benches, the timed speed run).
+in `signoff/pending` with its reason. `make crossings` runs each block's shortest bench at
+the crossings of the supply, temperature and process ranges that the sign-off corners
+leave out, and `make thd` runs the trimmed 25 kHz tone of every corner and sample with
+converged step control. Both run outside CI; their results are in doc/design_notes.rst.
+The Makefile lists the other views (netlists, sequencer, single benches, the timed speed
+run).
 
 ## Layout of the repository
 
