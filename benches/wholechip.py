@@ -15,6 +15,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class TimeReversal(SimulationError):
+    pass
+
+
 def run_bench(name, main):
     """A failed simulation, measurement or trim ends the bench with its reason and a non-zero exit.
 
@@ -27,6 +31,7 @@ def run_bench(name, main):
     for deck, seconds in CPU_SECONDS.items():
         print(f"cpu_{deck}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(CPU_SECONDS.values()):.1f}")
+    print(f"pulse_reruns = {len(PULSE_RERUNS)}")
 
 
 def inline(path):
@@ -67,7 +72,32 @@ def header_value(name):
 
 
 def run(name, body, temp=None, vdd=None, outputs=()):
-    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output."""
+    """Write and run one deck in the bench's folder; fail on any ngspice error or missing output.
+
+    A run on the digital clock that Icarus reports as a time reversal is run once more on the
+    pulse clock, and its first log is kept beside the second."""
+    try:
+        return write_and_simulate(name, body, temp, vdd, outputs)
+    except TimeReversal as error:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        (folder / f"{name}.log").rename(folder / f"{name}.reversal.log")
+        PULSE_RERUNS.append(name)
+        print(f"{name}: {error}; run again on the pulse clock", file=sys.stderr)
+        return write_and_simulate(name, on_pulse_clock(body), temp, vdd, outputs)
+
+
+def on_pulse_clock(body):
+    match = re.search(r"d_osc\(cntl_array=\[-1 1\] freq_array=\[(\S+) ", body)
+    if not match:
+        raise SimulationError("a time reversal in a run that has no digital clock")
+    tick = 1 / float(match.group(1))
+    digital = clock_source("digital", tick)
+    if digital not in body:
+        raise SimulationError("the digital clock of the deck is not the one that clock_source writes")
+    return body.replace(digital, clock_source("pulse", tick))
+
+
+def write_and_simulate(name, body, temp, vdd, outputs):
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
@@ -84,8 +114,10 @@ def run(name, body, temp=None, vdd=None, outputs=()):
     return simulate(folder, deck, outputs)
 
 
-# CPU seconds of each ngspice run of this bench, by deck
+# CPU seconds of each ngspice run of this bench, by deck, and the runs that fell back to the
+# pulse clock
 CPU_SECONDS = {}
+PULSE_RERUNS = []
 
 
 def simulate(folder, deck, outputs):
@@ -96,8 +128,10 @@ def simulate(folder, deck, outputs):
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0) + usage.ru_utime + usage.ru_stime
     text = log.read_text()
+    if process.returncode == 0 and re.search(r"^Error: time reversal", text, re.MULTILINE):
+        raise TimeReversal(f"Icarus saw time step back in {deck}, see {log}")
     if process.returncode != 0 or re.search(r"^\s*Error|simulation(s)? aborted|timestep too small",
                                            text, re.IGNORECASE | re.MULTILINE):
         raise SimulationError(f"ngspice failed on {deck}, see {log}")

@@ -225,3 +225,119 @@ The prototype's image figure
 ``ulua.prototype`` gives the 475 kHz image of a 25 kHz tone at -50.07 dB, not the
 -50.9 dB quoted in the plan. The ripple (0.078 dB) and attenuation (36.53 dB at the
 450 kHz edge) agree.
+
+Benches shared their trim pair
+------------------------------
+
+The trimmed and offset benches kept a store of runs keyed on the deck, so the trim pair at
+27 C and 1.8 V of a mismatch sample was simulated once and copied to ss_hot and ss_cold of
+a trimmed sample and to both temperatures of an offset sample. Benches share no results,
+so the store was removed. Every corner, sample and temperature now simulates its own pair,
+eight in trimmed and twenty in offset instead of six and ten.
+
+A clock that only the sequencer sees
+------------------------------------
+
+A tick of the pulse clock costs about 30 time points, and a third of them sit at the
+falling edge, where nothing on chip moves, because every corner of the pulse is a
+breakpoint that restarts the time step. A digital clock (``d_osc``) that only the
+co-simulated sequencer sees removes them. Timed copies of ``benches/speed.sp`` at tt
+(11.5 us, 25 kHz tone, every run with up to twelve simulations on the machine) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Setting
+     - CPU (s)
+     - Time points
+     - Held samples against reltol 1e-4, trtol 1, 1 ns steps
+   * - pulse clock, screening setting (as used)
+     - 350
+     - 10,989
+     - at most 87 uV, 42 uV rms
+   * - pulse clock with a 2 ns high time
+     - 318
+     - 9,867
+     - at most 87 uV, 41 uV rms; not used, because the clock would no longer be what a
+       user supplies
+   * - ``chgtol=1e-13``
+     - 326
+     - 9,869
+     - at most 126 uV; not used
+   * - ``abstol=1e-10``
+     - 352
+     - 10,985
+     - at most 148 uV; not used
+   * - digital clock, against the pulse clock of the same deck
+     - 182
+     - 4,401
+     - at most 58 uV, 26 uV rms from the pulse clock's samples
+
+On the decks of the benches the digital clock then failed three runs of six at tt with
+``Error: time reversal`` from the Icarus shim (the offset bench's pair, both start-up runs
+and the 25 kHz tone of tones_tt). A time step that ends on a clock edge and is then
+rejected takes the analog time back after Icarus has already advanced, which it cannot
+undo, so an edge can be lost. ``itl4=40`` did not help (two and three reversals). A
+sawtooth source that puts a breakpoint 0.4 ns before every rising edge keeps the step that
+ends on the edge short, and no paced run has shown a reversal since. A run that still
+reports one is run once more on the pulse clock, and the bench prints ``pulse_reruns``.
+The pacing costs about half of the saving: on the decks of tt sample 1 the paced clock
+took 359 s for the trim pair against 467 s on the pulse clock, 418 s against 579 s for a
+start-up run, and 730 s against 979 s for the 25 kHz tone of tones_tt, a saving of 23 to
+28 %.
+
+Against the pulse clock on the same decks (tt, mismatch sample 1, by hand with signoff's
+.spiceinit) the paced clock read the trim pair's gain 0.9972 against 0.9965 (0.07 %, a
+seventh of a gain step) and its offset -1.751 against -1.714 mV (a twenty-fifth of an
+offset step), the start-up figure 5.564 against 5.565 us with the 0.25 V input held at
+0.24744 against 0.24732 V, and the 25 kHz gain of tones_tt -0.0197 against -0.0253 dB.
+Looser step control for the DC runs was tried on the paced trim pair as well: ``xtrtol=20``
+with 16 ns steps (310 s) and ``reltol=3e-3`` (299 s) both read the gain 0.2 % low, 40 % of
+a gain step, so neither is used.
+
+The digital clock serves the trim pairs, the offset bench's zero-input run, start-up and
+the 5 and 50 kHz gains. THD, settling and power keep the pulse clock.
+
+Reset release raced a clock edge
+--------------------------------
+
+The first digital-clock runs moved every slot by one clock period against the pulse
+clock. rst_n rose through its threshold at 1.5005 us, the same instant as the clock edge
+of period 48, so which edge first left reset depended on the order in which two
+simultaneous events were taken. rst_n now rises half a clock period after the release
+time, so that the first edge out of reset is the same with either clock.
+
+The 5 and 50 kHz tones in one run
+---------------------------------
+
+The 5 and 50 kHz gains share one run of 28.7 us at 0.25 V each, so the sum keeps the full
+peak. A fit of DC and the two tones alone read the 5 kHz gain at +0.24 dB where a single
+tone had read -0.03 dB, because over a tenth of its period the 5 kHz tone is hard to
+separate from DC, and the 50 kHz tone's images (-36.5 dB at 450 kHz) and the unequal
+offsets of the four polyphase outputs leak into it. The held output carries each tone at
+f, 500 kHz - f, 500 kHz + f and 1 MHz - f, and the polyphase offsets at DC, 500 kHz and
+1 MHz, so ``measure.fit_tones`` fits all of them. On the same record (pulse clock, tt
+sample 1) the 5 kHz gain then reads -0.011 dB and 50 kHz -0.028 dB, with a residue of
+26 uV rms. Moving the window's first sample by 0.5 to 1.5 us moves the 5 kHz gain by up
+to 0.03 dB, a tenth of its tolerance, which is the fit's sensitivity to the numerical
+error of the held samples.
+
+Accumulator reset residue at ss, -40 C
+--------------------------------------
+
+settle_acc read 0.079 % at ss_cold against 0.0099 % at ss_hot, a margin of 21 %. A scratch
+testbench of the accumulator alone (its OTA, CMFB, bias, all taps with their switches,
+the switch drivers and the next stage, clocked by ideal 1 ns waveforms, outside the
+project) put the cause in the reset phase, not the transfer. At ss, 1.62 V and -40 C the
+output reset gates to vcm sit near threshold at mid-rail, about 7 kohm for one gate
+against 1.1 kohm at tt, and 0.38 mV of a 0.5 V output was left on the feedback capacitor
+after the two-tick reset, against 0.001 mV at tt. A reset twice as long removed it (0.0002
+%). Doubling the tap dump switches, an ideal nulling resistor, a static CMFB or an ideal
+bias each moved the error by a quarter at most. A gate of eight units across the two
+outputs on acc_rst, next to the one across the first-stage outputs, was added (``xrd`` in
+the accumulator). It gives 0.0073 % in the same testbench and leaves its slow runs within
+1 uV at ss_cold, tt and ff_cold, because it opens with the summing-node reset while both
+outputs sit at the same voltage. ``signoff sim`` of settle at ss_cold then read settle_acc
+0.018 %, settle_adb1 0.026 % and settle_adb2 0.0096 % (schematic, the tree before the
+shorter settle runs).

@@ -154,3 +154,92 @@ the plan as written.
        offsets 8 and 1.2 mV) and the wrong sign on a 7 mV part are rejected, and a part
        at the edge of the retest limits meets 0.2 dB and 3 mV. All pass.
 
+
+Review of the first complete circuit
+------------------------------------
+
+The first complete circuit and its verification were reviewed against the specification
+once every transistor row was met on the schematic. R1 to R4 are the faults that this
+review showed in the verification, and DR15 to DR19 those that it showed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The trim pair at 27 C and 1.8 V was simulated once and its outputs copied to
+       ss_hot and ss_cold of a trimmed sample and to both temperatures of an offset
+       sample, so those runs did not simulate their own pair.
+     - blocks
+     - The store is gone. Every corner, sample and temperature simulates its own pair:
+       eight in trimmed, twenty in offset.
+     - @@R1
+   * - R2
+     - The whole ``.ci/run`` of commit 6dc94a2 took 84 minutes on 8 cores and about 610
+       CPU minutes, several hours on 2 cores, against CI's 120 minutes.
+     - blocks
+     - See DR15. DC readings, the 5 and 50 kHz gains and start-up run on a digital
+       clock that only the sequencer sees, the 5 and 50 kHz tones share one run, and
+       the offset and settle runs are shorter.
+     - @@R2
+   * - R3
+     - The crossings of the specification's ranges (slow and cold, fast and hot at low
+       supply, passives against transistors) were never run.
+     - blocks
+     - ``make crossings`` runs ota_ac, ota_offset, tg_ron, settle, startup and power at
+       four crossings outside CI (benches/crossings.toml).
+     - @@R3
+   * - R4
+     - On a machine whose python3 has numpy but neither matplotlib nor pytest, ``make
+       demo`` failed at its plot after a quarter of an hour and ``make test`` at once.
+     - costs margin
+     - Both targets install the package with its plot and test extras first, and the
+       demo states what it simulates and how long that takes before it starts.
+     - @@R4
+   * - DR15
+     - The CI budget of 3 to 5 CPU s/us was set before the locked rows were counted. They
+       need about 1,900 us of whole circuit at about 21 CPU s/us, near 650 CPU minutes,
+       and the 47.5 us THD run alone took 17 CPU minutes against a 15-minute cap.
+     - blocks
+     - The budget is set from the measured cost. Every saving is judged by the held
+       samples, gain and THD against a tighter run, THD keeps the pulse clock and its
+       converged figure comes from ``make thd``, and benches still share no results.
+     - @@DR15
+   * - DR16
+     - Once the array is drawn, a feedback capacitor doubled in the schematic never
+       reaches a bench, and one uncrossed 3-unit tap moves the 25 kHz gain by only 0.24
+       to 0.25 dB, inside match_25k.
+     - blocks
+     - The tap fault leaves h0 and h1 uncrossed (0.49 dB). The model's circuit fault is
+       the first delay block's capacitors entered a hundred times too small, which the
+       model reads from the simulated netlist, and a draw whose trim is rejected counts
+       as a failed yield draw.
+     - @@DR16
+   * - DR17
+     - With 4.32 um units a unit that needs its own via2 landing breaks capm.11 at a
+       5.8 um pitch, and the straps add summing-node capacitance where settle_acc at
+       ss_cold left about 130 fF of room.
+     - blocks
+     - A pitch of at least 6.12 um, or one tap's units under shared plates, and straps
+       planned against the summing-node margin.
+     - @@DR17
+   * - DR18
+     - In kind analog a row fails at every corner while a cell of its bench has no
+       layout, and the accumulator's loop needs transmission-gate loads and bias.
+     - blocks
+     - ulua_tg is drawn too, and acc_loop lists only drawn cells and builds its bias from
+       kit devices in the deck, fed from a 10 uA source.
+     - Not run yet: it comes with the drawn accumulator and its configuration of kind
+       analog, signoff/ulua_acc.toml. The locked limits of that configuration are copied
+       (``signoff lock`` passes).
+   * - DR19
+     - The schematic holds the CMFB's capacitors as single MIMs of 13.99 and 9.85 um, and
+       LVS merges parallel capacitors only when their sizes are equal.
+     - blocks
+     - Each capacitor is drawn as the schematic gives it.
+     - Not run yet: LVS of ulua_cmfb comes with its layout.

@@ -67,6 +67,11 @@ xro_p out_p vcm acc_rst acc_rst_b vdd vss ulua_tg m=8
 xro_n out_n vcm acc_rst acc_rst_b vdd vss ulua_tg m=8
 xr1 o1p o1n acc_rst acc_rst_b vdd vss ulua_tg m=4
 
+* the outputs are joined as well: at ss, 1.62 V and -40 C the gates to vcm near mid-rail
+* are close to threshold, and without this gate 0.38 mV of a 0.5 V output was left on the
+* feedback capacitor after the two-tick reset
+xrd out_p out_n acc_rst acc_rst_b vdd vss ulua_tg m=8
+
 * gain trim: a set bit puts its capacitor across the feedback capacitor, a clear one parks it on vcm
 xgi4 gain_trim4 vss vss vdd vdd gain_trim4_b sky130_fd_sc_hd__inv_1
 xgi3 gain_trim3 vss vss vdd vdd gain_trim3_b sky130_fd_sc_hd__inv_1

@@ -141,6 +141,21 @@ def test_two_tones_in_one_window_in_both_orders():
         assert measure.fit_tones(edges, samples, (50e3, 5e3)) == pytest.approx([second, first], rel=1e-6)
 
 
+def test_two_tones_with_images_and_polyphase_offsets():
+    # the 50 kHz image at 450 kHz and unequal offsets of the four polyphase outputs, which a
+    # fit of the two tones alone reads as tenths of a dB at 5 kHz
+    slots = np.arange(41)
+    edges = 8.5e-6 + slots * SLOT
+    offsets = np.array([0.002, -0.001, 0.0015, 0.0004])[slots % 4]
+    samples = (offsets + 0.25 * np.sin(2 * np.pi * 5e3 * edges + 0.2)
+               + 0.24 * np.sin(2 * np.pi * 50e3 * edges - 0.7)
+               + 0.0037 * np.sin(2 * np.pi * 450e3 * edges + 1.3)
+               + 0.0014 * np.sin(2 * np.pi * 550e3 * edges - 0.4))
+    low, high = measure.fit_tones(edges, samples, (5e3, 50e3))
+    assert low == pytest.approx(0.25, rel=1e-6)
+    assert high == pytest.approx(0.24, rel=1e-6)
+
+
 def test_two_tone_fit_rejects_bad_input():
     edges = np.arange(41) * SLOT
     samples = np.cos(2 * np.pi * 5e3 * edges)

@@ -143,14 +143,17 @@ def _window(time, value, start, stop):
     return time[window], value[window]
 
 
-def _solve(time, value, tones):
-    """DC and a cosine and sine of each tone, fitted jointly by least squares."""
+def _solve(time, value, tones, nyquist=None):
+    """DC, a cosine and sine of each tone, and a cosine at the Nyquist rate if one is given,
+    fitted jointly by least squares."""
     for tone in tones:
         if not np.isfinite(tone) or tone <= 0:
             raise MeasurementError(f"tone frequency {tone} is not positive")
     columns = [np.ones_like(time)]
     for tone in tones:
         columns += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
+    if nyquist is not None:
+        columns.append(np.cos(2 * np.pi * nyquist * time))
     design = np.stack(columns, axis=1)
     if len(time) <= design.shape[1]:
         raise MeasurementError(f"{len(time)} samples in the window, more than {design.shape[1]} needed")
@@ -189,13 +192,23 @@ def fit_tone(time, value, frequency, harmonics=HARMONICS, image=True, start=None
     )
 
 
-def fit_tones(time, value, frequencies, start=None, stop=None):
-    """Peak amplitudes of several tones fitted jointly with DC over the window, in the given order."""
+def fit_tones(time, value, frequencies, start=None, stop=None, output_rate=prototype.OUTPUT_RATE):
+    """Peak amplitudes of several tones fitted jointly over the window, in the given order.
+
+    The held output of the four polyphase filters carries each tone f at f, a quarter of the
+    output rate less and plus f, and half the rate less f, and the polyphase offsets at DC, a
+    quarter and half the rate, so all of them are fitted. Over a tenth of a 5 kHz period an
+    unfitted image of a 50 kHz tone (-36.5 dB) moved the 5 kHz gain by 0.24 dB."""
     if len(set(frequencies)) != len(frequencies):
         raise MeasurementError(f"the tones {frequencies} are not distinct")
     time, value = _window(time, value, start, stop)
-    solution, _ = _solve(time, value, list(frequencies))
-    return [float(a) for a in np.hypot(solution[1::2], solution[2::2])]
+    quarter, half = output_rate / 4, output_rate / 2
+    tones = [quarter]
+    for frequency in frequencies:
+        tones += [frequency, quarter - frequency, quarter + frequency, half - frequency]
+    solution, _ = _solve(time, value, tones, nyquist=half)
+    amplitude = np.hypot(solution[1:-1:2], solution[2:-1:2])
+    return [float(amplitude[1 + 4 * index]) for index in range(len(frequencies))]
 
 
 def _positive(value, what):
