@@ -6,7 +6,7 @@ import wholechip
 FULL_SCALE_STEP = 1.0
 FAST_TICK = 31.25e-9
 SLOW = 4
-SLOTS = 20
+SLOTS = 26
 # slots before this one carry the release transient, which startup judges, not settling
 FIRST_SLOT = 8
 SAVE = ("hold_p", "hold_n", "ov", "xchip.xcore.a1_p", "xchip.xcore.a1_n",
@@ -14,17 +14,13 @@ SAVE = ("hold_p", "hold_n", "ov", "xchip.xcore.a1_p", "xchip.xcore.a1_n",
 
 
 def run(name, tick):
-    """Two periods at +0.5 V, two at -0.5 V, then +0.5 V, scaled with the clock from release.
-
-    The first delay block steps both ways inside the slots that are read, the second steps
-    from its reset state to +0.5 V and then to -0.5 V, and the accumulator's outputs reach
-    beyond half scale of both signs."""
+    """Three periods at +0.5 V, three at -0.5 V, then +0.5 V, scaled with the clock from release."""
     scale = tick / FAST_TICK
-    times = [wholechip.RELEASE + t * scale for t in (4e-6, 8e-6)]
+    times = [wholechip.RELEASE + t * scale for t in (6e-6, 12e-6)]
     x_source = (f"vx x 0 pwl(0 0.5 {times[0]:.6g} 0.5 {times[0] + 10e-9:.6g} -0.5 "
                 f"{times[1]:.6g} -0.5 {times[1] + 10e-9:.6g} 0.5)")
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
-    body = wholechip.chip(x_source, f"{wholechip.RELEASE + 10.5e-6 * scale:.6g}", trims, save=SAVE,
+    body = wholechip.chip(x_source, f"{wholechip.RELEASE + 14e-6 * scale:.6g}", trims, save=SAVE,
                           data=f"{name}.dat", tick=tick, accuracy="strict")
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
