@@ -67,7 +67,7 @@ speed: all
 crossings: all python
 	signoff run benches/crossings.toml
 
-# THD of both mismatch samples of each corner with converged step control, outside CI
+# THD at each corner without mismatch, with converged step control, outside CI
 thd: all python
 	signoff run benches/thd.toml
 

@@ -5,6 +5,7 @@ import wholechip
 
 RAMP_END = 5e-6
 SLOT = 500e-9
+SLOTS_PER_PERIOD = 4
 V_DC = 0.25
 BAND = 0.01
 LATCHED = 0.05
@@ -36,11 +37,15 @@ def settled_after(time, value, target, band):
     return time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
 
 
-def slot_average(time, value, start, stop):
+def period_average(time, value, start, stop):
+    """Average over the input period (four slots) that ends at each slot edge.
+
+    In steady state the supply current and the delay blocks' common modes repeat every input
+    period, not every slot: at ff, -40 C the slot averages of the current differ by 1.6 %."""
     edges = np.arange(start, stop - SLOT / 2, SLOT)
     fine = np.linspace(0, SLOT, 64, endpoint=False)
-    averages = np.array([np.mean(np.interp(edge + fine, time, value)) for edge in edges])
-    return edges + SLOT, averages
+    slots = np.array([np.mean(np.interp(edge + fine, time, value)) for edge in edges])
+    return edges[SLOTS_PER_PERIOD - 1:] + SLOT, np.convolve(slots, np.ones(SLOTS_PER_PERIOD) / SLOTS_PER_PERIOD, "valid")
 
 
 def startup_time(name, initial):
@@ -59,16 +64,15 @@ def settling(columns, name):
     half_supply = columns["vdd"][-1] / 2
     worst = 0.0
 
-    # supply current, averaged over each slot
-    edges, current = slot_average(time, -columns["i(vdd)"], RAMP_END, time[-1])
+    # supply current
+    edges, current = period_average(time, -columns["i(vdd)"], RAMP_END, time[-1])
     worst = max(worst, settled_after(edges, current, current[-1], BAND * abs(current[-1])) - RAMP_END)
 
-    # output common mode of both delay blocks, slot by slot, and of the accumulator as
-    # out_valid falls
+    # output common mode of both delay blocks, and of the accumulator as out_valid falls
     commons = []
     for block in ("a1", "a2"):
         positive, negative = f"xchip.xcore.{block}_p", f"xchip.xcore.{block}_n"
-        commons.append(slot_average(time, (columns[positive] + columns[negative]) / 2, RAMP_END, time[-1]))
+        commons.append(period_average(time, (columns[positive] + columns[negative]) / 2, RAMP_END, time[-1]))
     fall = measure.falling_edges(time, columns["ov"], half_supply)
     if len(fall) < 8:
         raise measure.MeasurementError(f"out_valid fell {len(fall)} times in {name}")

@@ -341,3 +341,38 @@ the accumulator). It gives 0.0073 % in the same testbench and leaves its slow ru
 outputs sit at the same voltage. ``signoff sim`` of settle at ss_cold then read settle_acc
 0.018 %, settle_adb1 0.026 % and settle_adb2 0.0096 % (schematic, the tree before the
 shorter settle runs).
+
+THD near the numerical floor
+----------------------------
+
+The trimmed bench's 25 kHz run sits near the simulation's own floor, because its held
+samples carry numerical error near 1e-4 that depends on the step control. The same deck
+(trimmed, tt, mismatch sample 1, trims 15 and +2, the tree of commit 5546e13) was run with
+signoff's .spiceinit at tightening settings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Step control
+     - THD (dBc)
+     - Third harmonic (dBc)
+     - Gain (dB)
+     - CPU (s)
+   * - screening: reltol 1e-3, xtrtol 7, steps up to 8 ns (sign-off run)
+     - -82.36
+     - -82.7
+     - 0.0146
+     - 929 (idle machine)
+   * - reltol 1e-4, trtol 1, steps up to 1 ns (``make thd``)
+     - -77.74
+     - -77.8
+     - 0.0118
+     - 3,532 (loaded machine)
+   * - reltol 1e-5, trtol 1, steps up to 0.5 ns
+     - @@T3THD
+     - @@T3H3
+     - @@T3GAIN
+     - @@T3CPU
+
+@@THDCONCLUSION
