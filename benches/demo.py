@@ -8,7 +8,7 @@ import wholechip
 
 INPUT_AMPLITUDE = 0.5
 TONE = "bx x 0 v = '0.5 * (time > 2.5u ? sin(6.283185307 * 25k * (time - 2.5u)) : 0)'"
-WINDOW = wholechip.WHOLE_PERIOD_WINDOW[25e3]
+WINDOW = (8.5e-6, 48.5e-6)
 STOP = 48.7e-6
 # measured on the typical corner, one ngspice run on an otherwise idle core
 CPU_SECONDS_PER_MICROSECOND = 20

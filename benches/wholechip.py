@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from ulua import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -287,7 +289,6 @@ def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
 # for the gains; harmonics and the image need a whole period
 TONE_START = 2.5e-6
 GAIN_WINDOW = (8.5e-6, 28.5e-6)
-WHOLE_PERIOD_WINDOW = {25e3: (8.5e-6, 48.5e-6)}
 
 # the 5 and 50 kHz gains share one run at half amplitude each, so the sum keeps the full-scale
 # peak; neither tone's harmonics nor their intermodulation fall on the other tone
@@ -308,11 +309,32 @@ def tone_run(name, tones, trims, stop, clock, accuracy="screen"):
 
 
 def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False, clock="pulse", accuracy="screen"):
-    """One 1 Vpp differential tone through the circuit, fitted on the next stage's samples."""
-    start, stop = WHOLE_PERIOD_WINDOW[frequency] if harmonics else GAIN_WINDOW
-    samples = tone_run(f"tone_{frequency / 1e3:g}k", [(frequency, amplitude)], trims, stop, clock, accuracy)
-    return measure.fit_tone(samples.edge, samples.value, frequency, harmonics=harmonics,
-                            image=image, start=start, stop=stop)
+    """One 1 Vpp differential tone through the circuit, fitted on the next stage's samples.
+
+    Harmonics and the image need a whole period of the tone, which is built from two runs
+    side by side, so that no ngspice run exceeds 15 CPU minutes. Half a period of 25 kHz is
+    ten input periods, after which the circuit's own pattern repeats, so the second half of
+    a period is the first half of a run on the negated tone, placed half a period later. In
+    one 48.7 us run the second half matched the negated first half, less the offsets of the
+    polyphase outputs and of the delay blocks' alternate capacitors, to within about 30 uV."""
+    name = f"tone_{frequency / 1e3:g}k"
+    if not harmonics:
+        samples = tone_run(name, [(frequency, amplitude)], trims, GAIN_WINDOW[1], clock, accuracy)
+        return measure.fit_tone(samples.edge, samples.value, frequency, harmonics=(), image=image,
+                                start=GAIN_WINDOW[0], stop=GAIN_WINDOW[1])
+
+    half = 0.5 / frequency
+    if abs(half - (GAIN_WINDOW[1] - GAIN_WINDOW[0])) > 1e-9:
+        raise ValueError(f"half a period of {frequency:g} Hz is not the gain window")
+    first, second = in_parallel(
+        lambda: tone_run(f"{name}_first", [(frequency, amplitude)], trims, GAIN_WINDOW[1], clock, accuracy),
+        lambda: tone_run(f"{name}_second", [(frequency, -amplitude)], trims, GAIN_WINDOW[1], clock, accuracy))
+    edge = np.concatenate([first.edge, second.edge + half])
+    value = np.concatenate([first.value, second.value])
+    inside = lambda times, start, stop: (times >= start) & (times < stop)
+    keep = np.concatenate([inside(first.edge, *GAIN_WINDOW), inside(second.edge, *GAIN_WINDOW)])
+    return measure.fit_tone(edge[keep], value[keep], frequency, harmonics=harmonics, image=image,
+                            start=GAIN_WINDOW[0], stop=GAIN_WINDOW[1] + half)
 
 
 def paired_gains(trims, amplitude=0.5, clock="digital"):
