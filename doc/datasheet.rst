@@ -26,8 +26,10 @@ Performance
 All figures below come from the schematic netlists, with estimated wire loads, at the
 four corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
 (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). They come from one ``signoff run`` of commit
-6dc94a2 (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
-lists every row that is not met or not built.
+fa3f2b1 (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
+lists every row that is not met or not built. Settling and start-up are that run's
+waveforms read by the committed benches (settling from slot 12, start-up over whole input
+periods).
 
 .. list-table::
    :header-rows: 1
@@ -38,13 +40,13 @@ lists every row that is not met or not built.
      - Result
    * - Gain against the prototype at 5, 25 and 50 kHz, mid-code trims, tt
      - +/-0.25 dB
-     - -0.028, -0.026 and -0.037 dB
+     - -0.034, -0.020 and -0.022 dB
    * - Accumulator settling at the end of its transfer
      - 0.1 %
-     - 0.0071 (tt), 0.0099 (ss_hot), 0.0792 (ss_cold), 0.0327 % (ff_cold)
+     - 0.0061 (tt), 0.0087 (ss_hot), 0.0128 (ss_cold), 0.0323 % (ff_cold)
    * - Delay-block settling at the end of tick 13, ADB1 and ADB2
      - 0.1 %
-     - at most 0.022 % (ADB1, ss_cold) and 0.020 % (ADB2, ff_cold)
+     - at most 0.0136 % (ADB1, ff_cold) and 0.0108 % (ADB2, ff_cold)
    * - Loop phase margins, ADB1, ADB2, accumulator, common mode
      - 50 deg
      - 72.3 to 75.4, 90.2 to 92.1, 84.7 to 87.5, 85.9 to 94.3 deg
@@ -56,28 +58,29 @@ lists every row that is not met or not built.
      - 0.79 (ss_hot) to 0.83 mV (ss_cold)
    * - Startup after the supply ramp, shortest reset
      - 50 us
-     - 7.0 (tt), 6.5 (ss_hot), 9.5 (ss_cold), 6.5 us (ff_cold)
+     - 6.5 (tt), 7.0 (ss_hot), 8.5 (ss_cold), 6.5 us (ff_cold)
    * - Held output for 0.25 V DC after start-up
      - 0.21 to 0.29 V (own row)
-     - 0.2488 to 0.2495 V
+     - 0.2491 to 0.2494 V
    * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples a corner
      - +/-0.25 dB
-     - -0.019 to 0.019, -0.027 to 0.015, -0.034 to 0.011 dB
+     - -0.062 to 0.032, -0.042 to 0.019, -0.026 to 0.024 dB
    * - Gain error at 25 kHz after trim
      - +/-0.2 dB
-     - -0.027 to 0.015 dB
+     - -0.042 to 0.019 dB
    * - First image (475 kHz) of the 25 kHz tone
      - -30 dBc
-     - -50.4 to -49.9 dBc
-   * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5
+     - -50.3 to -49.9 dBc
+   * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5, screening value of the
+       sign-off run
      - -60 dBc (stretch -70)
-     - -83.4 to -76.6 dBc
+     - -83.5 to -76.2 dBc
+   * - THD as above, converged step control, no mismatch (``make thd``)
+     - -60 dBc (stretch -70)
+     - @@DS_THD
    * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
      - +/-3 mV
-     - -2.20 to 1.87 mV (before trim -7.09 to 3.54 mV, sigma 3.2 mV at -40 C)
-   * - Offset trim step at 1.62 V, -40 and 125 C
-     - (about 1 mV in the plan)
-     - 0.82 to 1.01 mV
+     - -0.89 to 0.73 mV (before trim -6.18 to 3.60 mV)
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
      - 1.073, 1.040 and 0.033 mW
@@ -88,6 +91,9 @@ lists every row that is not met or not built.
      - 350 uV, 95 %, 0.1 dB
      - not built (model)
 
+The THD of the sign-off run is a screening value: on the same deck its step control
+reads 4.6 dB better than the converged setting (design notes). The 5 kHz gain is fitted
+over a tenth of its period, and moving the window by a slot moves it by up to 0.03 dB.
 
 .. image:: passband_tt.png
 
@@ -102,9 +108,10 @@ loops keep refreshing. The first output slot after release starts S0 of input pe
 the first three input periods are the response to a zero history. The startup bench ramps
 the supply over 5 us, releases rst_n after exactly that shortest reset, once from empty
 capacitors and once from summing nodes and tap capacitors at vdd, and applies a 0.25 V DC
-input throughout. Its figure is the time after the ramp at which the supply current, the
-output common mode of all three OTAs and the held output have all settled within 1 % of
-their final values.
+input throughout. Its figure is the time after the ramp at which the supply current and
+the delay blocks' output common modes, each averaged over an input period, the
+accumulator's output common mode and the held output have all settled within 1 % of their
+final values.
 
 Capacitors and area
 -------------------

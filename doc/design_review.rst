@@ -21,7 +21,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        the sample.
      - blocks
      - out_valid is high in ticks 4 to 14, and the 1 pF is in every load budget.
-     - settle (next stage switched by out_valid, holding the previous sample). Met at every corner: settle_acc 0.0071 % (tt), 0.0099 % (ss_hot), 0.0792 % (ss_cold), 0.0327 % (ff_cold), schematic, ``signoff run`` of commit 6dc94a2.
+     - settle (next stage switched by out_valid, holding the previous sample). Met at every corner: settle_acc 0.0061 % (tt), 0.0087 % (ss_hot), 0.0128 % (ss_cold), 0.0323 % (ff_cold), schematic, the waveforms of the clean-clone run of commit fa3f2b1 read from slot 12 (design notes).
    * - DR2
      - ADB1's loop (beta near 0.9, 4.6 to 5.3 pF of load) had 22 to 28 degrees.
      - blocks
@@ -34,14 +34,15 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - blocks
      - The circuit faults are an uncrossed negative tap (match_25k) and a feedback
        capacitor at twice its value (the model's yield row).
-     - ``uncrossed_tap`` in signoff/ulua.toml. Caught: the fault check of the signoff run of commit 6dc94a2 passed for both planted faults. The prototype moves by +0.49 dB at 25 kHz with h0 and h1 uncrossed, against the 0.25 dB of the row. The feedback-capacitor fault
-       comes with the model and is listed in signoff/pending.
+     - ``uncrossed_tap`` in signoff/ulua.toml. Caught: the fault check of the signoff run of commit 6dc94a2 passed for both planted faults. The prototype moves by +0.49 dB at 25 kHz with h0 and h1 uncrossed, against the 0.25 dB of the row. The model's circuit fault is now the
+       first delay block's capacitors entered a hundred times too small (DR16), listed in
+       signoff/pending.
    * - DR4
      - A single-pole settling budget hid a 475 ns two-pole settling at 50 degrees.
      - blocks
      - 65 degrees in the accumulator's loop and 55 in each delay block's heaviest slot
        as design targets, with 50 degrees as the locked floor.
-     - ota_ac and settle at ss_hot and ss_cold. Met: settle_acc 0.0099 % at ss_hot and 0.0792 % at ss_cold, after the reset switches were widened (0.85 % before, see the design notes).
+     - ota_ac and settle at ss_hot and ss_cold. Met: settle_acc 0.0087 % at ss_hot and 0.0128 % at ss_cold (run of commit fa3f2b1, read from slot 12), after the reset switches were widened and the outputs joined in reset (design notes).
    * - DR5
      - A cold start could leave a flip-around delay block latched with its pair off.
      - blocks
@@ -50,24 +51,24 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
        starts S0 of period 0.
      - startup at every corner, from empty capacitors and from summing nodes at vdd, released
        after the shortest reset with a DC input applied (see SR1); the sequencer's reset
-       test. startup_us 7.0 (tt), 6.5 (ss_hot), 9.5 (ss_cold), 6.5 (ff_cold) against 50, no
-       block latched, the 0.25 V input read as 0.2488 to 0.2495 V, schematic, ``signoff run`` of commit 6dc94a2;
+       test. startup_us 6.5 (tt), 7.0 (ss_hot), 8.5 (ss_cold), 6.5 (ff_cold) against 50, no
+       block latched, the 0.25 V input read as 0.2491 to 0.2494 V, schematic, the waveforms
+       of the clean-clone run of commit fa3f2b1 read over whole input periods;
        seq_bench reports unknown_outputs = 0.
    * - DR6
      - An FFT of the return-to-zero pin reads 2.8 dB low.
      - blocks
      - Benches read the next stage's sample as out_valid falls, never the pin.
      - ``tests/test_measure.py`` (a synthetic return-to-zero pin reads 0.00 dB through the
-       sampler path and the reset level on the raw pin): passes. tones_tt. match_5k, match_25k and match_50k read -0.0277, -0.0262 and -0.0374 dB at tt, schematic, ``signoff run`` of commit 6dc94a2.
+       sampler path and the reset level on the raw pin): passes. tones_tt. match_5k, match_25k and match_50k read -0.034, -0.020 and -0.022 dB at tt, schematic, clean-clone run of commit fa3f2b1.
    * - DR7
      - A 1 mV offset step needs a 1.07 fF capacitor, below the smallest legal MIM.
      - costs margin
      - The step toggles 40 fF units between vtrim_p and vtrim_n (vcm +/- 12.7 mV).
-     - offset prints ``offset_step_mv`` at 1.62 V, -40 and 125 C: 0.82 to 1.01 mV over the
-       twenty runs, and the offset after trim -2.20 to 1.87 mV against +/-3 mV, schematic,
-       ``signoff run`` of commit 6dc94a2 and ``signoff sim`` of the same tree. It needed the smaller OTA offset and a
-       later reading window (design notes). The step at 27 C and 1.8 V is not printed by a
-       bench yet. DRC of the array waits for its layout.
+     - The run of commit 6dc94a2 read the step at 1.62 V, -40 and 125 C as 0.82 to 1.01 mV
+       over twenty runs; the offset bench no longer reads it, to save 2 us a run. The
+       offset after trim reads -0.89 to 0.73 mV against +/-3 mV, schematic, clean-clone
+       run of commit fa3f2b1. DRC of the array waits for its layout.
    * - DR8
      - The trim procedure could write the wrong sign, units or encoding.
      - blocks
@@ -88,9 +89,9 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - blocks
      - The trimmed rows carry two mismatch samples at every corner.
      - trimmed, two samples at each corner, harmonics and image fitted over a whole period
-       of 25 kHz. Every trimmed row met at every corner: shapes -0.034 to 0.019 dB, gain
-       error -0.027 to 0.015 dB, image -50.4 to -49.9 dBc, THD -83.4 to -76.6 dBc,
-       schematic, ``signoff run`` of commit 6dc94a2.
+       of 25 kHz. Every trimmed row met at every corner: shapes -0.062 to 0.032 dB, gain
+       error -0.042 to 0.019 dB, image -50.3 to -49.9 dBc, THD (screening) -83.5 to
+       -76.2 dBc, schematic, clean-clone run of commit fa3f2b1.
    * - DR11
      - 3,500 to 5,000 simulated microseconds at 3 to 5 CPU seconds each would not fit CI.
      - blocks
@@ -103,7 +104,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - d_cosim hides the sequencer's supply current.
      - costs margin
      - The power bench runs the synthesised sequencer as kit cells at transistor level.
-     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.073 mW in all, 1.040 mW analog and 0.033 mW for the sequencer, schematic, ``signoff run`` of commit 6dc94a2. The kit's cell netlists carry no junction areas, which a scratch copy with estimated areas showed to hide about 15 % of the sequencer's current.
+     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.073 mW in all, 1.040 mW analog and 0.033 mW for the sequencer, schematic, clean-clone run of commit fa3f2b1. The kit's cell netlists carry no junction areas, which a scratch copy with estimated areas showed to hide about 15 % of the sequencer's current.
    * - DR13
      - The capacitor total was undercounted.
      - costs margin
@@ -178,7 +179,10 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - blocks
      - The store is gone. Every corner, sample and temperature simulates its own pair:
        eight in trimmed, twenty in offset.
-     - @@R1
+     - The clean-clone ``.ci/run`` of commit fa3f2b1 ran eight trim pairs in trimmed and twenty
+       in offset, each in its own run folder. ss_hot and ss_cold of a trimmed sample, and
+       both temperatures of an offset sample, read the same pair to the last digit (for
+       example gain 0.99743 and offset -1.562 mV), as their decks are the same.
    * - R2
      - The whole ``.ci/run`` of commit 6dc94a2 took 84 minutes on 8 cores and about 610
        CPU minutes, several hours on 2 cores, against CI's 120 minutes.
@@ -186,21 +190,29 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - See DR15. DC readings, the 5 and 50 kHz gains and start-up run on a digital
        clock that only the sequencer sees, the 5 and 50 kHz tones share one run, and
        the offset and settle runs are shorter.
-     - @@R2
+     - Missed. The clean-clone ``.ci/run`` of commit fa3f2b1 took 607 CPU minutes and
+       126 minutes on 8 cores (design notes, with each bench's CPU). It is listed in
+       signoff/pending with that figure.
    * - R3
      - The crossings of the specification's ranges (slow and cold, fast and hot at low
        supply, passives against transistors) were never run.
      - blocks
      - ``make crossings`` runs ota_ac, ota_offset, tg_ron, settle, startup and power at
        four crossings outside CI (benches/crossings.toml).
-     - @@R3
+     - ``make crossings`` of commit 76278ab, schematic: @@CROSS_SUMMARY
    * - R4
      - On a machine whose python3 has numpy but neither matplotlib nor pytest, ``make
        demo`` failed at its plot after a quarter of an hour and ``make test`` at once.
      - costs margin
      - Both targets install the package with its plot and test extras first, and the
        demo states what it simulates and how long that takes before it starts.
-     - @@R4
+     - A fresh clone with a new Python environment that held nothing: ``make test`` installed
+       the package and its extras and passed (213 tests, the sequencer's bench with 0
+       failures); ``make demo``
+       then stated its 48.7 us, ran it at tt in 1,392 CPU s on a shared machine and wrote
+       its plot (gain -0.032 dB, image -50.3 dBc, THD -84.0 dBc at the screening
+       setting). Both ran from a clone of commit d261ff8; the set-up targets have not
+       changed since.
    * - DR15
      - The CI budget of 3 to 5 CPU s/us was set before the locked rows were counted. They
        need about 1,900 us of whole circuit at about 21 CPU s/us, near 650 CPU minutes,
@@ -209,7 +221,10 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - The budget is set from the measured cost. Every saving is judged by the held
        samples, gain and THD against a tighter run, THD keeps the pulse clock and its
        converged figure comes from ``make thd``, and benches still share no results.
-     - @@DR15
+     - The clean-clone ``.ci/run`` of commit fa3f2b1: 607 CPU minutes and 126
+       minutes on 8 cores; each bench prints the CPU of its runs (``cpu_s``). The THD
+       study and every saving's check are in the design notes. The budget is missed and
+       stands in signoff/pending with its best figure.
    * - DR16
      - Once the array is drawn, a feedback capacitor doubled in the schematic never
        reaches a bench, and one uncrossed 3-unit tap moves the 25 kHz gain by only 0.24
@@ -219,7 +234,9 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
        the first delay block's capacitors entered a hundred times too small, which the
        model reads from the simulated netlist, and a draw whose trim is rejected counts
        as a failed yield draw.
-     - @@DR16
+     - ``uncrossed_tap`` (h0 and h1 uncrossed) in signoff/ulua.toml: caught; the faults check of the clean-clone run of commit fa3f2b1 passed for it and for the removed non-overlap tick. The
+       delay-block capacitor fault comes with the model's noise row and is listed in
+       signoff/pending.
    * - DR17
      - With 4.32 um units a unit that needs its own via2 landing breaks capm.11 at a
        5.8 um pitch, and the straps add summing-node capacitance where settle_acc at
@@ -227,7 +244,10 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - blocks
      - A pitch of at least 6.12 um, or one tap's units under shared plates, and straps
        planned against the summing-node margin.
-     - @@DR17
+     - Not run yet: DRC of ulua_acc_array and settle on the extraction come with the layout.
+       On the schematic the mended reset (design notes) brings settle_acc at ss_cold from
+       0.079 % to 0.0128 %, so the 130 fF of room was worked out from a figure that no
+       longer holds and will be worked out again on the extraction.
    * - DR18
      - In kind analog a row fails at every corner while a cell of its bench has no
        layout, and the accumulator's loop needs transmission-gate loads and bias.

@@ -42,30 +42,43 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 ## Results
 
 Figures from the schematic netlists (xschem leaf cells, hand-written levels with estimated
-wire loads), all from one ``signoff run signoff/ulua.toml`` of commit 6dc94a2 (``.ci/run`` on a clean clone). tt is 1.80 V and
-27 C, ss_hot 1.62 V and 125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. Trimmed
-rows give both mismatch samples of each corner. signoff/pending lists what is not met or
-not built.
+wire loads), from one ``signoff run signoff/ulua.toml`` of commit fa3f2b1 (``.ci/run`` on
+a clean clone) unless the row says otherwise. tt is 1.80 V and 27 C, ss_hot 1.62 V and
+125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. Trimmed rows give both mismatch
+samples of each corner. The benches committed since that run read start-up over whole
+input periods, settling from slot 12 and THD from two half-period runs; the settle and
+startup figures below are those rules applied to that run's waveforms, and the THD rule
+was run at tt (doc/design_notes.rst). signoff/pending lists what is not met or not built.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.028, -0.026, -0.037 | | | |
-| settle_acc (%) | 0.1 | 0.0071 | 0.0099 | 0.0792 | 0.0327 |
-| settle_adb1, settle_adb2 (%) | 0.1 | 0.017, 0.012 | 0.015, 0.008 | 0.022, 0.005 | 0.014, 0.020 |
+| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.034, -0.020, -0.022 | | | |
+| settle_acc (%) | 0.1 | 0.0061 | 0.0087 | 0.0128 | 0.0323 |
+| settle_adb1, settle_adb2 (%) | 0.1 | 0.0022, 0.0080 | 0.0029, 0.0078 | 0.0009, 0.0028 | 0.0136, 0.0108 |
 | pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 74.5, 91.0, 85.7, 90.2 | 72.3, 90.2, 84.7, 94.3 | 73.6, 92.1, 87.5, 92.0 | 75.4, 91.1, 85.8, 85.9 |
 | OTA DC gain (dB, for the record) | | 64.6 | 63.6 | 65.1 | 64.8 |
-| startup (us after the ramp) | 50 | 7.0 | 6.5 | 9.5 | 6.5 |
-| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.2491 | 0.2493 | 0.2495 | 0.2488 |
-| shape_5k after trim (dB) | +/-0.25 | 0.017, 0.019 | -0.019, -0.013 | -0.013, -0.010 | 0.012, 0.013 |
-| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, 0.013 | -0.027, -0.027 | -0.019, -0.018 | 0.010, 0.006 |
-| shape_50k after trim (dB) | +/-0.25 | 0.009, 0.011 | -0.034, -0.030 | -0.026, -0.024 | 0.007, 0.007 |
-| image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.4 | -49.9, -50.0 | -50.3, -50.2 |
-| thd_25k (dBc) | -60 (stretch -70) | -82.4, -83.4 | -79.9, -76.6 | -79.3, -80.3 | -80.2, -77.6 |
-| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -2.20 to 1.87 (before trim -7.09 to 3.54) | | |
-| offset trim step (mV) | (1 in the plan) | | 0.82 to 1.01 | | |
+| startup (us after the ramp) | 50 | 6.5 | 7.0 | 8.5 | 6.5 |
+| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.2493 | 0.2494 | 0.2493 | 0.2491 |
+| shape_5k after trim (dB) | +/-0.25 | 0.010, -0.016 | -0.019, -0.018 | -0.062, -0.010 | 0.032, -0.022 |
+| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, -0.031 | -0.028, 0.013 | -0.024, 0.019 | 0.010, -0.042 |
+| shape_50k after trim (dB) | +/-0.25 | 0.024, -0.018 | -0.022, 0.019 | -0.024, 0.018 | 0.017, -0.026 |
+| image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.3 | -49.9, -50.0 | -50.3, -50.2 |
+| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -82.5, -83.5 | -80.1, -76.7 | -82.2, -82.8 | -76.2, -77.7 |
+| thd_25k, converged (dBc, ``make thd``, no mismatch) | -60 (stretch -70) | @@THD_TT | @@THD_SH | @@THD_SC | @@THD_FC |
+| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.89 to 0.73 (before trim -6.18 to 3.60) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.80 | 0.79 | 0.83 | 0.82 |
 | power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.073, 1.040, 0.033 | | | |
 | seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
+
+The THD of the sign-off run is a screening value. On the same deck its step control reads
+THD 4.6 dB better than the converged setting, more than the 2 dB allowed to a screening
+figure, so the converged figures from ``make thd`` stand beside it.
+
+The whole ``.ci/run`` of commit fa3f2b1 took 607 CPU minutes (user and system) and
+126 minutes on 8 cores, with other simulations sharing the machine for most of that
+time, against the plan's 220 CPU minutes and 45 minutes. That budget is not met; the
+reason and each bench's share are in doc/design_notes.rst, and the row stands in
+signoff/pending.
 
 ## Using it
 
