@@ -57,7 +57,7 @@ clean:
 	rm -rf $(BUILD)
 
 # CPU seconds per simulated microsecond of the whole circuit (the log's analysis time over 10 us)
-speed: all
+speed: all python
 	for corner in tt ss_cold; do \
 	  signoff sim benches/speed.toml speed --corner $$corner > /dev/null; \
 	  grep -H 'Total analysis time' build/signoff/ulua_speed.sim.speed/spec/speed/$$corner/run.log; \
@@ -72,5 +72,5 @@ thd: all python
 	signoff run benches/thd.toml
 
 # the datasheet's plots, from the prototype and the last sign-off run's values
-plots:
+plots: python
 	python3 doc/plots.py

@@ -426,10 +426,10 @@ than 45. Three sets of changes were tried and recorded.
 * Cheaper step control (a 2 ns clock high time, ``chgtol``, ``abstol``, looser control of
   the DC runs) and a settle bench with earlier input steps. Each was judged against the
   tighter runs and dropped, as recorded above and below.
-* This issue's set: the store removed (twelve more trim pairs), the paced digital clock for
-  the DC runs, start-up and the 5 and 50 kHz gains, one run for the 5 and 50 kHz tones,
-  the offset bench's third trim setting dropped (its zero-input run is 12.2 us instead of
-  14.2), start-up runs of 20 us instead of 24, and the 25 kHz period from two half runs.
+* The store removed (twelve more trim pairs), the paced digital clock for the DC runs,
+  start-up and the 5 and 50 kHz gains, one run for the 5 and 50 kHz tones, the offset
+  bench's third trim setting dropped (its zero-input run is 12.2 us instead of 14.2),
+  start-up runs of 20 us instead of 24, and the 25 kHz period from two half runs.
 
 The clean-clone ``.ci/run`` of commit fa3f2b1, with all of this but the two half runs,
 took 607 CPU minutes (user and system, ``times`` at the end of ``.ci/run``) and 126
@@ -568,12 +568,16 @@ mended. The figures:
      - 7.0, 0.2492
      - 7.0, 0.2493
    * - power (mW, at the crossing's supply)
-     - @@XP_SC
-     - @@XP_FH
-     - @@XP_SF
+     - 0.846
+     - failed (below)
+     - 0.966
      - @@XP_FS
 
-Every row holds at every crossing. The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
+Every row that was read holds at every crossing. The power bench failed at fast_hot_low:
+in its run with the synthesised sequencer as kit transistors, out_valid fell at 2.06,
+2.56, 2.91, 3.28 and 3.84 us, where the run with the co-simulated RTL fell every
+0.5 us, so the sequencer as cells does not keep its schedule at ff, 1.62 V and 125 C.
+Its cause was not analysed. It is listed in signoff/pending. The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
 plan's 60 dB. At the accumulator's feedback factor of 0.43 that is about 0.27 % of gain
 error a stage, and the trim at 27 C does not follow it to 125 C. Its cause was not
 analysed, and it is listed in signoff/pending until the trimmed rows are run at that

@@ -107,8 +107,8 @@ make test
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending` with its reason. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges that the sign-off corners
-leave out, and `make thd` runs the trimmed 25 kHz tone of every corner and sample with
-converged step control. Both run outside CI; their results are in doc/design_notes.rst.
+leave out, and `make thd` runs the trimmed 25 kHz tone of every corner, without mismatch,
+with converged step control. Both run outside CI; their results are in doc/design_notes.rst.
 The Makefile lists the other views (netlists, sequencer, single benches, the timed speed
 run).
 
