@@ -77,7 +77,8 @@ periods).
      - -83.5 to -76.2 dBc
    * - THD as above, converged step control, no mismatch (``make thd``)
      - -60 dBc (stretch -70)
-     - @@DS_THD
+     - -78.2 (tt), -78.9 (ss_hot), -79.2 (ss_cold), -89.0 dBc (ff_cold), ``make thd`` of
+       commit 76278ab
    * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
      - +/-3 mV
      - -0.89 to 0.73 mV (before trim -6.18 to 3.60 mV)

@@ -414,6 +414,11 @@ and image -50.23 and -50.30 dBc for the two samples, against -82.54 and -83.47 d
 same gains and the same images from single runs in the clean-clone run of commit fa3f2b1.
 Each half took 840 to 890 CPU seconds with about twenty simulations on the machine.
 
+``make thd`` of commit 76278ab (trimmed, no mismatch, converged setting, both halves)
+read THD -78.24 dBc at tt, -78.91 at ss_hot, -79.18 at ss_cold and -88.96 at ff_cold, with
+gain errors of 0.0071 to 0.0160 dB and images of -50.17 to -50.04 dBc. Each half took
+1,910 to 2,020 CPU seconds with up to twenty simulations on the machine.
+
 The sign-off run's CPU time
 ---------------------------
 

@@ -64,7 +64,7 @@ was run at tt (doc/design_notes.rst). signoff/pending lists what is not met or n
 | shape_50k after trim (dB) | +/-0.25 | 0.024, -0.018 | -0.022, 0.019 | -0.024, 0.018 | 0.017, -0.026 |
 | image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.3 | -49.9, -50.0 | -50.3, -50.2 |
 | thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -82.5, -83.5 | -80.1, -76.7 | -82.2, -82.8 | -76.2, -77.7 |
-| thd_25k, converged (dBc, ``make thd``, no mismatch) | -60 (stretch -70) | @@THD_TT | @@THD_SH | @@THD_SC | @@THD_FC |
+| thd_25k, converged (dBc, ``make thd``, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.89 to 0.73 (before trim -6.18 to 3.60) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.80 | 0.79 | 0.83 | 0.82 |
 | power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.073, 1.040, 0.033 | | | |
@@ -72,7 +72,8 @@ was run at tt (doc/design_notes.rst). signoff/pending lists what is not met or n
 
 The THD of the sign-off run is a screening value. On the same deck its step control reads
 THD 4.6 dB better than the converged setting, more than the 2 dB allowed to a screening
-figure, so the converged figures from ``make thd`` stand beside it.
+figure, so the converged figures from ``make thd`` of commit 76278ab (schematic, trimmed,
+no mismatch, gain error 0.007 to 0.016 dB) stand beside it.
 
 The whole ``.ci/run`` of commit fa3f2b1 took 607 CPU minutes (user and system) and
 126 minutes on 8 cores, with other simulations sharing the machine for most of that
