@@ -576,13 +576,15 @@ mended. The figures:
      - 0.846
      - failed (below)
      - 0.966
-     - @@XP_FS
+     - not read (below)
 
 Every row that was read holds at every crossing. The power bench failed at fast_hot_low:
 in its run with the synthesised sequencer as kit transistors, out_valid fell at 2.06,
 2.56, 2.91, 3.28 and 3.84 us, where the run with the co-simulated RTL fell every
 0.5 us, so the sequencer as cells does not keep its schedule at ff, 1.62 V and 125 C.
-Its cause was not analysed. It is listed in signoff/pending. The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
+Its cause was not analysed. At fast_slow_rc the same run with the sequencer as cells had
+not ended after 42 CPU minutes, where the other crossings took 20 to 24, and was stopped
+with the session. Both are listed in signoff/pending. The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
 plan's 60 dB. At the accumulator's feedback factor of 0.43 that is about 0.27 % of gain
 error a stage, and the trim at 27 C does not follow it to 125 C. Its cause was not
 analysed, and it is listed in signoff/pending until the trimmed rows are run at that

@@ -202,10 +202,12 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - ``make crossings`` of commit 76278ab, schematic, with ota_offset and tg_ron run at
        every crossing by ``signoff sim`` once the configuration was mended: every row that
        was read holds (phase margins at least 68.1 degrees, settling at most 0.0321 %,
-       start-up at most 8.5 us, ota_offset sigma at most 0.83 mV). Two failures are listed
-       in signoff/pending: the synthesised sequencer as kit transistors loses its schedule
-       at ff, 1.62 V and 125 C, so power was not read there, and the OTA's DC gain is
-       58.6 dB there against the plan's 60 dB. Figures in the design notes.
+       start-up at most 8.5 us, ota_offset sigma at most 0.83 mV). Three failures are
+       listed in signoff/pending: the synthesised sequencer as kit transistors loses its
+       schedule at ff, 1.62 V and 125 C, its power run at ff, 1.98 V, -40 C with high res
+       and cap did not end, so power was read at two crossings only (0.846 and 0.966 mW),
+       and the OTA's DC gain is 58.6 dB at ff, 1.62 V and 125 C against the plan's 60 dB.
+       Figures in the design notes.
    * - R4
      - On a machine whose python3 has numpy but neither matplotlib nor pytest, ``make
        demo`` failed at its plot after a quarter of an hour and ``make test`` at once.
