@@ -171,9 +171,9 @@ CLOCK_EDGE = 1e-9
 def clock_source(kind, tick):
     """The bench clock: a pulse source through 50 ohm, or a digital clock that only the sequencer sees.
 
-    The digital clock sets no breakpoints of its own in the analog solution, which halves the
-    time points but leaves numerical error near 1e-4 in the held samples. It serves DC
-    readings and the 5 and 50 kHz gains, never THD or settling. It starts high (init_phase
+    The digital clock and its pacing source set two breakpoints a tick where the pulse sets
+    four, which saves about a quarter of the CPU, and leave numerical error near 1e-4 in the
+    held samples. It serves DC readings and the 5 and 50 kHz gains, never THD or settling. It starts high (init_phase
     180), so its rising edges fall 0.5 ns after each period begins, where the pulse crosses
     vdd/2."""
     if kind == "pulse":
