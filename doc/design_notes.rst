@@ -502,7 +502,7 @@ transistors (1,296 s for 5.55 us), which is not split.
 
 The run was not measured alone. On 8 cores it is expected near 100 minutes, close to CI's
 120, and on a machine with 2 cores it would take about five hours. No whole ``.ci/run`` of
-the last commit (cecaa7a) was made: its start-up reading was applied to the waveforms of
+the last commit that changed a bench (cecaa7a) was made: its start-up reading was applied to the waveforms of
 commit fa3f2b1, its settle bench was run at tt and at the four crossings, and its split
 THD runs at tt and in ``make thd``, but the benches were not run together.
 
