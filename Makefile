@@ -1,15 +1,17 @@
 XSCHEMRC := xschem/xschemrc
 LEAVES := ulua_tg ulua_acc_array ulua_ota ulua_cmfb ulua_bias
+DRAWN := ulua_tg ulua_cmfb ulua_ota
 BUILD := build
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ulua.toml
 CORNER := tt
 
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists seq python test signoff sim demo speed crossings thd plots clean
+.PHONY: all netlists seq layout python test signoff sim demo speed crossings thd plots layout-plots clean
 
-all: netlists seq
+all: netlists seq layout
 
 # the model, measurement and trim package with its plot and test extras
 python: $(BUILD)/python.stamp
@@ -26,6 +28,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the drawn cells, each from its own Magic script
+layout: $(DRAWN:%=$(BUILD)/layout/%.mag)
+
+$(BUILD)/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 # sequencer: RTL for d_cosim, and the synthesised netlist as kit cells
 seq: $(BUILD)/seq/ulua_sequencer.vvp $(BUILD)/seq/ulua_sequencer.spice
@@ -74,3 +84,11 @@ thd: all python
 # the datasheet's plots, from the prototype and the last sign-off run's values
 plots: python
 	python3 doc/plots.py
+
+# a picture of each drawn cell, from the GDS that Magic writes
+layout-plots: layout
+	for cell in $(DRAWN); do \
+	  printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $$cell $$cell | \
+	    (cd $(BUILD)/layout && $(MAGIC)) > /dev/null && \
+	  klayout -zz -r layout/render.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
+	done

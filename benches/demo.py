@@ -17,7 +17,7 @@ KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
 # the typical corner as plain ngspice sees it, without the sign-off tool
 HEADER = f""".lib {KIT}/libs.tech/combined/sky130.lib.spice tt
-.option seed=1 reltol=1e-3
+.option seed=1 reltol=1e-3 klu
 .temp 27
 .param vdd=1.8
 """

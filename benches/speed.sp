@@ -1,5 +1,6 @@
 * speed: the whole circuit for 10 us after release, timed by the caller
 .include "$ROOT/benches/ulua_bench.inc"
+.option klu
 
 * the supply ramps up over 1 us and the circuit leaves reset at 1.5 us
 vdd vdd 0 pwl(0 0 1u {vdd})

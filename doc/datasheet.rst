@@ -6,7 +6,8 @@ output once per 2 us input period, at one common instant, and delivers fully dif
 samples at 2 MS/s that follow the twelve-tap prototype below. Gain and offset are set at
 production test through two 5-bit code pins. Every figure on this page names the run
 that made it and says whether it comes from the model, the schematic or an extracted
-layout. No part of the macro is drawn yet, so there are no extracted figures.
+layout. Every performance figure comes from the schematic netlists; only the sizes of the
+drawn cells, under Capacitors and area, come from layouts.
 
 Prototype
 ---------
@@ -142,6 +143,32 @@ The totals are counted from the netlists (both sides of every differential pair)
    * - Total
      - 52.2 pF
 
-At the kit's 2 fF/um2 the MIM area is 0.026 mm2; the accumulator's 568 units on the
-5.8 um pitch that the plan gives take 0.019 mm2 of it. The macro's area will be reported
-from its layout once drawn.
+At the kit's 2 fF/um2 the MIM area is 0.026 mm2. The accumulator's 568 units on a
+6.12 um pitch, the least at which each unit can land its own bottom-plate via, will take
+0.021 mm2 before its dummy ring.
+
+Three of the accumulator's cells are drawn. Their sizes come from the layouts in
+``signoff run signoff/ulua_acc.toml`` (extracted layout); the array, the delay blocks
+and the bias are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ulua_ota, two-stage Miller OTA with its 1.5 pF Miller capacitors
+     - 120.0 x 84.0
+     - 10,080
+   * - ulua_cmfb, switched-capacitor common-mode feedback
+     - 34.70 x 25.84
+     - 897
+   * - ulua_tg, transmission gate
+     - 1.29 x 8.735
+     - 11.3
+
+.. image:: layout_ulua_ota.png
+   :width: 60 %
+
+The OTA's input pair sits in the centre in four rows of ABBA pairs with a dummy finger
+at each end, flanked by its Miller capacitors and mirrored second stage.

@@ -593,3 +593,72 @@ error a stage, and the trim at 27 C does not follow it to 125 C. Its cause was n
 analysed, and it is listed in signoff/pending until the trimmed rows are run at that
 crossing. Slow devices with fast passives (slow_fast_rc) take the least phase margin,
 68.1 degrees in the first delay block.
+
+The KLU solver
+--------------
+
+ngspice's KLU solver took the whole circuit's 7.5 us speed deck at tt through the same
+7,003 time points and 21,797 Newton iterations as Sparse 1.3, with held samples within
+0.2 nV, in 128 CPU s against 180, so the whole-circuit runs now use it. The factor and
+solve time fell from 52 to 15 s, and model evaluation (95 s) is left. Device bypass took
+the same deck in 77 CPU s but moved the held samples by up to 0.16 mV, so it stays off.
+With KLU the trimmed bench at ss_cold (``signoff sim``) read the same figures as before
+(THD -82.6 and -82.0 dBc, gain error -0.024 and 0.019 dB) in 1,463 and 1,469 CPU s a
+sample, and the power bench at tt read 1.073 mW with its run of the sequencer as
+transistors in 486 CPU s.
+
+KLU does not serve the extracted cells. With the drawn CMFB's extraction in place of its
+schematic the same deck needed 47,929 Newton iterations, and 82,462 with its coupling
+capacitors under 0.1 fF removed, where Sparse 1.3 needed 21,603 on that netlist. The
+non-converged steps come from the solve, not from the circuit, so the extracted netlists
+will run on Sparse 1.3.
+
+Drawn cells
+-----------
+
+The transmission gate, the CMFB and the OTA are drawn, each by a Magic script under
+layout/ that places the kit's device generators and paints the wiring. The array is not
+drawn yet. ``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic's full
+rules) and LVS on the three:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Cell
+     - Size (um), area (um2)
+     - Layout
+   * - ulua_tg
+     - 1.29 x 8.735, 11.3
+     - one finger each, NMOS under PMOS, substrate and well ties at the ends; a and b
+       1.57 fF each
+   * - ulua_cmfb
+     - 34.70 x 25.84, 897
+     - the 13.99 and 9.85 um capacitors as single MIMs, the nine switch pairs in one row
+       mirrored about the reset switch; cmc 42 fF, outp and outn 27 fF each
+   * - ulua_ota
+     - 120.0 x 84.0, 10,080
+     - the input pair in four rows of 16 ABBA pairs, alternate rows BAAB, a dummy finger
+       at each row end, its own N-well tied to tail; loads interdigitated; second stage,
+       Miller capacitors and resistors mirrored; inputs 82 fF each
+
+Three findings of the extraction stand. Magic counts metal 4 over metal 3 under a MIM as a
+capacitor in parallel with it, 84 aF/um2, so the CMFB's capacitors read 4.6 % large in
+the extraction (the OTA's Miller capacitors, whose top-plate contact was cut to an edge
+strip, 0.3 %); the MIM layer lies between the two in silicon, so this is taken as a
+count of Magic's and not of the layout. The common-mode resistors extract as the kit's
+res_high_po_0p35 card, 167.5 kOhm, where the schematic's generic card gives 146.7 kOhm
+for the same 0.35 x 150 um; the nulling resistors differ by 2 %. And each of the OTA's
+inputs carries 82 fF, mostly gate to the tail's contact strips of its 64 fingers. With
+the drawn OTA, CMFB and transmission gate extracted and the array's schematic, settle at
+ss_cold read settle_acc 0.012 % (schematic 0.0128 %), and acc_loop read 87.7 degrees at
+tt and 98.8 at ss_cold.
+
+The whole-circuit rows still run on the schematic cells, because the extraction doubles
+their cost. Magic extracts each finger as its own device, so the OTA's 17 devices become
+188 and the circuit's MOSFETs go from 723 to about 1,240. The 7.5 us speed deck with the
+three cells extracted (Sparse 1.3) took 346 CPU s against 155 for the schematic, with the
+same time points and iterations, and a CI run that took 118 minutes would take about
+twice that. The extracted netlist will be carried into the whole circuit with the
+parallel fingers of each device merged, as the project's own extraction of the same
+layout, which holds all of Magic's capacitance.

@@ -252,22 +252,26 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - blocks
      - A pitch of at least 6.12 um, or one tap's units under shared plates, and straps
        planned against the summing-node margin.
-     - Not run yet: DRC of ulua_acc_array and settle on the extraction come with the layout.
-       On the schematic the mended reset (design notes) brings settle_acc at ss_cold from
-       0.079 % to 0.0128 %, so the 130 fF of room was worked out from a figure that no
-       longer holds and will be worked out again on the extraction.
+     - Partly run. The array is not drawn yet, so its DRC is not run. The drawn OTA adds
+       82 fF to each of its inputs, the summing nodes (extraction of ``signoff run
+       signoff/ulua_acc.toml``). ``signoff sim`` of settle at ss_cold with the drawn OTA,
+       CMFB and transmission gate extracted and the array's schematic read settle_acc
+       0.012 %, where the schematic read 0.0128 %, so the room left is wide. The array's
+       straps are still to be planned against it.
    * - DR18
      - In kind analog a row fails at every corner while a cell of its bench has no
        layout, and the accumulator's loop needs transmission-gate loads and bias.
      - blocks
      - ulua_tg is drawn too, and acc_loop lists only drawn cells and builds its bias from
        kit devices in the deck, fed from a 10 uA source.
-     - Not run yet: it comes with the drawn accumulator and its configuration of kind
-       analog, signoff/ulua_acc.toml. The locked limits of that configuration are copied
-       (``signoff lock`` passes).
+     - ``signoff run signoff/ulua_acc.toml``: acc_loop lists only the four cells to be
+       drawn, and its bias is the macro's bias schematic of kit devices fed from 10 uA.
+       The row pm_acc_drawn fails while the array has no layout, as the kind intends
+       (87.0 to 98.8 degrees on the schematic); it is listed in signoff/pending.
    * - DR19
      - The schematic holds the CMFB's capacitors as single MIMs of 13.99 and 9.85 um, and
        LVS merges parallel capacitors only when their sizes are equal.
      - blocks
      - Each capacitor is drawn as the schematic gives it.
-     - Not run yet: LVS of ulua_cmfb comes with its layout.
+     - ``signoff run signoff/ulua_acc.toml``: LVS of ulua_cmfb matches (22 devices, 13
+       ports), with XC1 and XC2 drawn at 13.99 um on the 5 nm grid.
