@@ -32,7 +32,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 # the drawn cells, each from its own Magic script
 layout: $(DRAWN:%=$(BUILD)/layout/%.mag)
 
-$(BUILD)/layout/%.mag: layout/%.tcl
+$(BUILD)/layout/%.mag: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
@@ -54,6 +54,7 @@ test: python
 
 signoff: all python
 	signoff run $(CONFIG)
+	signoff run signoff/ulua_acc.toml
 
 # one bench at one corner while designing: make sim BENCH=tones_tt CORNER=tt
 sim: all python

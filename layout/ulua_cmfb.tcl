@@ -1,12 +1,8 @@
+source [file join [file dirname [info script]] paint.tcl]
 file mkdir build/layout
 cd build/layout
 file delete -force ulua_cmfb.mag
 load ulua_cmfb
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -52,22 +48,6 @@ proc via3 {x y} {
 
 proc track {layer x0 x1 y half} {
     rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# horizontal tie strip centred on y; its mcon stops 0.1 um short of the left end
-# so that the port label there lands on bare metal1
-proc tie {diffusion contact x0 x1 y} {
-    rect $diffusion [expr {$x0 - 0.12}] [expr {$y - 0.145}] [expr {$x1 + 0.12}] [expr {$y + 0.145}]
-    rect $contact $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    rect li [expr {$x0 - 0.08}] [expr {$y - 0.085}] [expr {$x1 + 0.08}] [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.1}] [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    rect m1 [expr {$x0 - 0.06}] [expr {$y - 0.115}] [expr {$x1 + 0.06}] [expr {$y + 0.115}]
-}
-
-proc pin {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
 }
 
 # switch row

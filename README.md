@@ -81,10 +81,25 @@ time, against the plan's 220 CPU minutes and 45 minutes. That budget is not met;
 reason and each bench's share are in doc/design_notes.rst, and the row stands in
 signoff/pending.
 
+## Drawn cells
+
+The accumulator's OTA, CMFB and transmission gate are drawn in Magic from the kit's
+device generators; the capacitor array, the delay blocks and the bias are not drawn yet.
+``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic) and LVS on the three
+and reads their areas from the layouts. Its row, the accumulator's loop phase margin on
+the extracted cells, waits for the array. The whole-circuit rows above still run on the
+schematic cells (doc/design_notes.rst, "Drawn cells").
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| ulua_ota | 120.0 x 84.0 | 10,080 |
+| ulua_cmfb | 34.70 x 25.84 | 897 |
+| ulua_tg | 1.29 x 8.735 | 11.3 |
+
 ## Using it
 
 The project needs the sign-off command `signoff`, installed on the machines where it is
-built, together with ngspice 45, xschem, Icarus Verilog, Yosys and the SKY130 kit in
+built, together with ngspice 45, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit in
 `$PDK_ROOT`. Python needs numpy and scipy, and matplotlib and pytest for the plots and
 tests. Every make target that runs Python first installs the package with those extras
 (`python3 -m pip install -e ".[plot,test]"`), so nothing has to be installed by hand.
@@ -104,8 +119,8 @@ The tests of the model, measurement and trim code and the sequencer's own bench:
 make test
 ```
 
-`make signoff` builds everything and runs `signoff run signoff/ulua.toml`. Only a last
-line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
+`make signoff` builds everything and runs `signoff run` on signoff/ulua.toml and then on
+signoff/ulua_acc.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending` with its reason. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges that the sign-off corners
 leave out, and `make thd` runs the trimmed 25 kHz tone of every corner, without mismatch,
@@ -118,10 +133,11 @@ run).
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells: ulua_ota, ulua_cmfb, ulua_bias, ulua_tg, ulua_acc_array |
+| layout/ | Magic scripts of the drawn cells (`make layout`), and the script that renders doc/layout_*.png (`make layout-plots`) |
 | spice/ | hand-written levels: ulua_adb_amp, ulua_adb, ulua_accumulator, ulua_core, ulua_interp |
 | rtl/, tb/seq/, synth/ | the sequencer, its self-checking bench and its synthesis to sky130_fd_sc_hd |
 | benches/ | ngspice decks and command benches, one for each bench of the specification's rows |
 | ulua/ | the prototype, the schedule's charge model, measurement and the trim procedure |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (ulua.toml for the whole macro, ulua_acc.toml for the drawn accumulator cells), the locked limits and the pending list |
 | tests/ | unit tests, their written inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | the design review, design notes and datasheet |
