@@ -658,7 +658,17 @@ The whole-circuit rows still run on the schematic cells, because the extraction 
 their cost. Magic extracts each finger as its own device, so the OTA's 17 devices become
 188 and the circuit's MOSFETs go from 723 to about 1,240. The 7.5 us speed deck with the
 three cells extracted (Sparse 1.3) took 346 CPU s against 155 for the schematic, with the
-same time points and iterations, and a CI run that took 118 minutes would take about
-twice that. The extracted netlist will be carried into the whole circuit with the
-parallel fingers of each device merged, as the project's own extraction of the same
-layout, which holds all of Magic's capacitance.
+same time points and iterations, so the whole-circuit runs, nearly all of CI's CPU,
+would take about twice as long, and CI took 118 minutes of its 120 before. The extracted
+netlist will be carried into the whole circuit with the parallel fingers of each device
+merged, as the project's own extraction of the same layout, which holds all of Magic's
+capacitance. Magic's own merge (``ext2spice merge aggressive``) is not that: it gives the
+input pair as 64 copies (M=64) of one 8 um finger, and copies share one mismatch draw,
+which would give the pair the offset of a single finger. The merge must sum the widths
+instead, as the schematic's W=512 in 64 fingers does. A trial of that merge on the OTA's
+extraction (shorted dummies dropped, widths and junctions summed, every extracted
+capacitor kept) gave back the schematic's nine devices, and the speed deck with it and
+the extracted CMFB and gate took 216 CPU s on Sparse 1.3 and 151 on KLU, against 188 and
+126 for the schematic run beside it, with the usual 21,600 iterations on both solvers.
+KLU did not stall on that netlist, but it did on two others, so it is not yet trusted
+with extracted cells.
