@@ -672,3 +672,13 @@ the extracted CMFB and gate took 216 CPU s on Sparse 1.3 and 151 on KLU, against
 126 for the schematic run beside it, with the usual 21,600 iterations on both solvers.
 KLU did not stall on that netlist, but it did on two others, so it is not yet trusted
 with extracted cells.
+
+A project path with capitals
+----------------------------
+
+ngspice lowercases the deck, the quoted path of the sequencer's compiled RTL included, so
+in a clone under a folder with capitals in its name (``/tmp/ci.Ox9j``) every co-simulated
+run lost its sequencer: Icarus could not open the file, out_valid never fell, and the
+trimmed and offset benches stopped at their first reading with "0 held samples". The
+project must therefore sit on a path without capitals until the benches hand the
+sequencer's file to d_cosim by a path that ngspice does not touch.
