@@ -103,6 +103,8 @@ built, together with ngspice 45, xschem, Icarus Verilog, Yosys, Magic, Netgen, K
 `$PDK_ROOT`. Python needs numpy and scipy, and matplotlib and pytest for the plots and
 tests. Every make target that runs Python first installs the package with those extras
 (`python3 -m pip install -e ".[plot,test]"`), so nothing has to be installed by hand.
+The clone's path must contain no capital letters, because ngspice lowercases the path of
+the sequencer's compiled RTL that the whole-circuit decks hand to Icarus.
 
 The main job simulates the whole circuit on transistors at the typical corner with a
 1 Vpp differential 25 kHz tone, prints its gain against the prototype, its 475 kHz image
