@@ -27,10 +27,8 @@ Performance
 All figures below come from the schematic netlists, with estimated wire loads, at the
 four corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
 (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). They come from one ``signoff run`` of commit
-fa3f2b1 (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
-lists every row that is not met or not built. Settling and start-up are that run's
-waveforms read by the committed benches (settling from slot 12, start-up over whole input
-periods).
+c8d658f (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
+lists every row that is not met or not built.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +73,7 @@ periods).
    * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5, screening value of the
        sign-off run
      - -60 dBc (stretch -70)
-     - -83.5 to -76.2 dBc
+     - -83.7 to -76.2 dBc
    * - THD as above, converged step control, no mismatch (``make thd``)
      - -60 dBc (stretch -70)
      - -78.2 (tt), -78.9 (ss_hot), -79.2 (ss_cold), -89.0 dBc (ff_cold), ``make thd`` of

@@ -500,6 +500,54 @@ load: the 48.7 us tone (1,169 s), now split in two (840 to 890 s each at tt with
 twenty simulations on the machine), and the power bench's run with the sequencer as
 transistors (1,296 s for 5.55 us), which is not split.
 
+The clean-clone ``.ci/run`` of commit c8d658f, with the whole-circuit runs on KLU, the
+25 kHz period in two half runs and the configuration of the drawn cells, took 452 CPU
+minutes (449.5 user and 2.8 system) and 75 minutes on 8 cores, with nothing else on the
+machine. Every figure that both runs print is the same to the digits shown, but for the
+THD, which the two half runs read within 0.4 dB of the single run. Its benches' CPU:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Bench
+     - CPU (min)
+     - Before (min)
+     - Longest ngspice run (s)
+   * - trimmed
+     - 210
+     - 241
+     - 520 (a 25 kHz half run, with up to 24 simulations on the 8 cores)
+   * - offset
+     - 102
+     - 173
+     - 196
+   * - settle
+     - 65
+     - 82
+     - 509
+   * - startup
+     - 35
+     - 45
+     - 286
+   * - tones_tt
+     - 14
+     - 19
+     - 421
+   * - power
+     - 10
+     - 24
+     - 481 (the sequencer as transistors)
+   * - the planted faults, the build, the unit tests and the drawn cells' configuration
+     - about 16
+     - about 23
+     -
+
+The plan's 220 CPU minutes remain out of reach by a factor of about 2, and so do its
+60 minutes on 8 cores. The whole circuit on the drawn cells' extraction will cost more
+(above), so the next saving must come from the extraction's merged fingers and a solver
+that holds on extracted netlists.
+
 The run was not measured alone. On 8 cores it is expected near 100 minutes, close to CI's
 120, and on a machine with 2 cores it would take about five hours. No whole ``.ci/run`` of
 the last commit that changed a bench (cecaa7a) was made: its start-up reading was applied to the waveforms of

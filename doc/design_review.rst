@@ -230,9 +230,10 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
        samples, gain and THD against a tighter run, THD keeps the pulse clock and its
        converged figure comes from ``make thd``, and benches still share no results.
      - The clean-clone ``.ci/run`` of commit fa3f2b1: 607 CPU minutes and 126
-       minutes on 8 cores; each bench prints the CPU of its runs (``cpu_s``). The THD
-       study and every saving's check are in the design notes. The budget is missed and
-       stands in signoff/pending with its best figure.
+       minutes on 8 cores; of commit c8d658f, with KLU: 452 CPU minutes and 75 minutes on
+       8 cores. Each bench prints the CPU of its runs (``cpu_s``). The THD study and every
+       saving's check are in the design notes. The budget is missed and stands in
+       signoff/pending with its best figure.
    * - DR16
      - Once the array is drawn, a feedback capacitor doubled in the schematic never
        reaches a bench, and one uncrossed 3-unit tap moves the 25 kHz gain by only 0.24

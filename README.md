@@ -42,13 +42,10 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 ## Results
 
 Figures from the schematic netlists (xschem leaf cells, hand-written levels with estimated
-wire loads), from one ``signoff run signoff/ulua.toml`` of commit fa3f2b1 (``.ci/run`` on
+wire loads), from one ``signoff run signoff/ulua.toml`` of commit c8d658f (``.ci/run`` on
 a clean clone) unless the row says otherwise. tt is 1.80 V and 27 C, ss_hot 1.62 V and
 125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. Trimmed rows give both mismatch
-samples of each corner. The benches committed since that run read start-up over whole
-input periods, settling from slot 12 and THD from two half-period runs; the settle and
-startup figures below are those rules applied to that run's waveforms, and the THD rule
-was run at tt (doc/design_notes.rst). signoff/pending lists what is not met or not built.
+samples of each corner. signoff/pending lists what is not met or not built.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -63,7 +60,7 @@ was run at tt (doc/design_notes.rst). signoff/pending lists what is not met or n
 | shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, -0.031 | -0.028, 0.013 | -0.024, 0.019 | 0.010, -0.042 |
 | shape_50k after trim (dB) | +/-0.25 | 0.024, -0.018 | -0.022, 0.019 | -0.024, 0.018 | 0.017, -0.026 |
 | image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.3 | -49.9, -50.0 | -50.3, -50.2 |
-| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -82.5, -83.5 | -80.1, -76.7 | -82.2, -82.8 | -76.2, -77.7 |
+| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -82.5, -83.7 | -80.4, -77.0 | -82.0, -82.6 | -76.2, -77.6 |
 | thd_25k, converged (dBc, ``make thd``, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.89 to 0.73 (before trim -6.18 to 3.60) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.80 | 0.79 | 0.83 | 0.82 |
@@ -75,11 +72,10 @@ THD 4.6 dB better than the converged setting, more than the 2 dB allowed to a sc
 figure, so the converged figures from ``make thd`` of commit 76278ab (schematic, trimmed,
 no mismatch, gain error 0.007 to 0.016 dB) stand beside it.
 
-The whole ``.ci/run`` of commit fa3f2b1 took 607 CPU minutes (user and system) and
-126 minutes on 8 cores, with other simulations sharing the machine for most of that
-time, against the plan's 220 CPU minutes and 45 minutes. That budget is not met; the
-reason and each bench's share are in doc/design_notes.rst, and the row stands in
-signoff/pending.
+The whole ``.ci/run`` of commit c8d658f, with both configurations, took 452 CPU minutes
+(user and system) and 75 minutes on 8 cores, against the plan's 220 CPU minutes and
+60 minutes. That budget is not met; the reason and each bench's share are in
+doc/design_notes.rst, and the row stands in signoff/pending.
 
 ## Drawn cells
 
