@@ -1,6 +1,6 @@
 XSCHEMRC := xschem/xschemrc
 LEAVES := ulua_tg ulua_acc_array ulua_ota ulua_cmfb ulua_bias
-DRAWN := ulua_tg ulua_cmfb ulua_ota
+DRAWN := ulua_tg ulua_cmfb ulua_ota ulua_acc_array
 BUILD := build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ulua.toml
