@@ -6,8 +6,9 @@ output once per 2 us input period, at one common instant, and delivers fully dif
 samples at 2 MS/s that follow the twelve-tap prototype below. Gain and offset are set at
 production test through two 5-bit code pins. Every figure on this page names the run
 that made it and says whether it comes from the model, the schematic or an extracted
-layout. Every performance figure comes from the schematic netlists; only the sizes of the
-drawn cells, under Capacitors and area, come from layouts.
+layout. Every performance figure of the macro comes from the schematic netlists; the
+sizes of the drawn cells and the accumulator's loop on them, under Capacitors and area,
+come from extracted layouts.
 
 Prototype
 ---------
@@ -141,13 +142,12 @@ The totals are counted from the netlists (both sides of every differential pair)
    * - Total
      - 52.2 pF
 
-At the kit's 2 fF/um2 the MIM area is 0.026 mm2. The accumulator's 568 units on a
-6.12 um pitch, the least at which each unit can land its own bottom-plate via, will take
-0.021 mm2 before its dummy ring.
+At the kit's 2 fF/um2 the MIM area is 0.026 mm2.
 
-Three of the accumulator's cells are drawn. Their sizes come from the layouts in
-``signoff run signoff/ulua_acc.toml`` (extracted layout); the array, the delay blocks
-and the bias are not drawn yet.
+The accumulator's cells are drawn. Their sizes come from the layouts in ``signoff run
+signoff/ulua_acc.toml`` (extracted layout); the delay blocks and the bias are not drawn
+yet. The array places its 568 units on a 7.36 by 5.90 um pitch inside one ring of dummy
+units, with each tap's units of one side about the centre and the two sides interleaved.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +155,9 @@ and the bias are not drawn yet.
    * - Cell
      - Size (um)
      - Area (um2)
+   * - ulua_acc_array, taps, feedback and trims of both sides, dummy ring
+     - 241.7 x 163.2
+     - 39,443
    * - ulua_ota, two-stage Miller OTA with its 1.5 pF Miller capacitors
      - 120.0 x 84.0
      - 10,080
@@ -170,3 +173,8 @@ and the bias are not drawn yet.
 
 The OTA's input pair sits in the centre in four rows of ABBA pairs with a dummy finger
 at each end, flanked by its Miller capacitors and mirrored second stage.
+
+The accumulator's loop in its transfer phase, on the four extracted cells with the next
+stage and every switch load of slot S2, has a phase margin of 86.4 (tt), 87.3 (ss_hot),
+96.0 (ss_cold) and 85.7 degrees (ff_cold) against 50 (acc_loop, ``signoff run
+signoff/ulua_acc.toml`` of commit 7925b6a, extracted layout).

@@ -664,10 +664,10 @@ will run on Sparse 1.3.
 Drawn cells
 -----------
 
-The transmission gate, the CMFB and the OTA are drawn, each by a Magic script under
-layout/ that places the kit's device generators and paints the wiring. The array is not
-drawn yet. ``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic's full
-rules) and LVS on the three:
+The transmission gate, the CMFB, the OTA and the capacitor array are drawn, each by a
+Magic script under layout/ that places the kit's device generators and paints the
+wiring. ``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic's full rules)
+and LVS on the four:
 
 .. list-table::
    :header-rows: 1
@@ -689,6 +689,12 @@ rules) and LVS on the three:
      - the input pair in four rows of 16 ABBA pairs, alternate rows BAAB, a dummy finger
        at each row end, its own N-well tied to tail; loads interdigitated; second stage,
        Miller capacitors and resistors mirrored; inputs 82 fF each
+   * - ulua_acc_array
+     - 241.7 x 163.2, 39,443
+     - 568 units in 31 columns and 19 rows inside a ring of dummies, each tap's units of
+       one side about the centre and the sides interleaved; top plates on metal 4 straps
+       to buses north of the array, bottom plates through their own via2 to metal 2
+       buses south of it; sum_p and sum_n carry 149 and 176 fF of wiring
 
 Three findings of the extraction stand. Magic counts metal 4 over metal 3 under a MIM as a
 capacitor in parallel with it, 84 aF/um2, so the CMFB's capacitors read 4.6 % large in
@@ -701,6 +707,21 @@ inputs carries 82 fF, mostly gate to the tail's contact strips of its 64 fingers
 the drawn OTA, CMFB and transmission gate extracted and the array's schematic, settle at
 ss_cold read settle_acc 0.012 % (schematic 0.0128 %), and acc_loop read 87.7 degrees at
 tt and 98.8 at ss_cold.
+
+The array's pitch is 7.36 um across and 5.90 um along the columns, wider than the 6.12 um
+of the plan. The generator draws each unit's bottom-plate contact strip on its east side,
+and capm.11 wants 1.34 um from that strip's metal 3 to the next unit's capm. The array's
+summing nodes carry 149 fF (sum_p) and 176 fF (sum_n) of extracted wiring, of which 38
+and 37 fF lie across their own feedback capacitor and 18 and 27 fF couple to the other
+side's output. The two sides differ by 27 fF, which the next placement should even out,
+and those figures are to be read against the summing-node room once the whole circuit
+runs on the extraction. The dummy units float, their top plate joined to their own
+bottom plate, so acc_loop gives every node 1 TOhm to ground (``.option rshunt``) for its
+operating point; without it ngspice found the matrix singular at the dummies' nets and
+two of the four corners gave no phase margin. With all four cells extracted, acc_loop
+reads 86.4 (tt), 87.3 (ss_hot), 96.0 (ss_cold) and 85.7 degrees (ff_cold), and the
+dropped via2 on one unit's bottom plate fails LVS (``signoff run signoff/ulua_acc.toml``
+of commit 7925b6a).
 
 The whole-circuit rows still run on the schematic cells, because the extraction doubles
 their cost. Magic extracts each finger as its own device, so the OTA's 17 devices become

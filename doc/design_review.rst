@@ -83,7 +83,9 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - Kind models has no DRC, LVS or extraction, so a layout fault could not run.
      - blocks
      - The drawn accumulator gets layout keys and a configuration of kind analog.
-     - Not run yet: the accumulator is not drawn (signoff/pending).
+     - ``signoff run signoff/ulua_acc.toml`` of commit 7925b6a: the dropped via in the
+       array fails LVS, so the faults check passes. The layout keys in signoff/ulua.toml
+       wait for the finger merge (signoff/pending, extracted_whole_circuit).
    * - DR10
      - Without mismatch samples the trimmed rows trimmed a perfect circuit.
      - blocks
@@ -253,22 +255,23 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - blocks
      - A pitch of at least 6.12 um, or one tap's units under shared plates, and straps
        planned against the summing-node margin.
-     - Partly run. The array is not drawn yet, so its DRC is not run. The drawn OTA adds
-       82 fF to each of its inputs, the summing nodes (extraction of ``signoff run
-       signoff/ulua_acc.toml``). ``signoff sim`` of settle at ss_cold with the drawn OTA,
-       CMFB and transmission gate extracted and the array's schematic read settle_acc
-       0.012 %, where the schematic read 0.0128 %, so the room left is wide. The array's
-       straps are still to be planned against it.
+     - Partly run. ``signoff run signoff/ulua_acc.toml`` of commit 7925b6a: DRC of
+       ulua_acc_array is clean at a 7.36 by 5.90 um pitch, each unit with its own via2
+       landing. The drawn OTA adds 82 fF to each of its inputs and the array's wiring
+       149 fF (sum_p) and 176 fF (sum_n) to the summing nodes. ``signoff sim`` of settle
+       at ss_cold with the drawn OTA, CMFB and transmission gate extracted and the array's
+       schematic read settle_acc 0.012 % (schematic 0.0128 %). Settling on the extracted
+       array waits for the whole circuit on the extraction.
    * - DR18
      - In kind analog a row fails at every corner while a cell of its bench has no
        layout, and the accumulator's loop needs transmission-gate loads and bias.
      - blocks
      - ulua_tg is drawn too, and acc_loop lists only drawn cells and builds its bias from
        kit devices in the deck, fed from a 10 uA source.
-     - ``signoff run signoff/ulua_acc.toml``: acc_loop lists only the four cells to be
-       drawn, and its bias is the macro's bias schematic of kit devices fed from 10 uA.
-       The row pm_acc_drawn fails while the array has no layout, as the kind intends
-       (87.0 to 98.8 degrees on the schematic); it is listed in signoff/pending.
+     - ``signoff run signoff/ulua_acc.toml`` of commit 7925b6a, SIGNOFF PASS: acc_loop
+       lists only the four drawn cells, and its bias is the macro's bias schematic of kit
+       devices fed from 10 uA. pm_acc_drawn reads 85.7 to 96.0 degrees on the
+       extraction.
    * - DR19
      - The schematic holds the CMFB's capacitors as single MIMs of 13.99 and 9.85 um, and
        LVS merges parallel capacitors only when their sizes are equal.

@@ -79,15 +79,18 @@ doc/design_notes.rst, and the row stands in signoff/pending.
 
 ## Drawn cells
 
-The accumulator's OTA, CMFB and transmission gate are drawn in Magic from the kit's
-device generators; the capacitor array, the delay blocks and the bias are not drawn yet.
-``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic) and LVS on the three
-and reads their areas from the layouts. Its row, the accumulator's loop phase margin on
-the extracted cells, waits for the array. The whole-circuit rows above still run on the
-schematic cells (doc/design_notes.rst, "Drawn cells").
+The output accumulator's OTA, CMFB, capacitor array and transmission gate are drawn in
+Magic from the kit's device generators; the delay blocks and the bias are not drawn yet.
+``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic) and LVS on the four,
+reads their areas from the layouts, catches a via dropped from the array, and reads the
+accumulator's loop on the extracted cells with their real switch and next-stage loads:
+pm_acc_drawn 86.4 (tt), 87.3 (ss_hot), 96.0 (ss_cold) and 85.7 degrees (ff_cold) against
+50. The whole-circuit rows above still run on the schematic cells (doc/design_notes.rst,
+"Drawn cells").
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
+| ulua_acc_array | 241.7 x 163.2 | 39,443 |
 | ulua_ota | 120.0 x 84.0 | 10,080 |
 | ulua_cmfb | 34.70 x 25.84 | 897 |
 | ulua_tg | 1.29 x 8.735 | 11.3 |
