@@ -708,8 +708,10 @@ the drawn OTA, CMFB and transmission gate extracted and the array's schematic, s
 ss_cold read settle_acc 0.012 % (schematic 0.0128 %), and acc_loop read 87.7 degrees at
 tt and 98.8 at ss_cold.
 
-The array's pitch is 7.36 um across and 5.90 um along the columns, wider than the 6.12 um
-of the plan. The generator draws each unit's bottom-plate contact strip on its east side,
+The array's placement and the three strap lanes of each column are tables in its script,
+found by a search that was run outside the repository and is not committed yet
+(signoff/pending). The array's pitch is 7.36 um across and 5.90 um along the columns,
+wider than the 6.12 um of the plan. The generator draws each unit's bottom-plate contact strip on its east side,
 and capm.11 wants 1.34 um from that strip's metal 3 to the next unit's capm. The array's
 summing nodes carry 149 fF (sum_p) and 176 fF (sum_n) of extracted wiring, of which 38
 and 37 fF lie across their own feedback capacitor and 18 and 27 fF couple to the other
