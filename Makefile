@@ -9,9 +9,9 @@ CORNER := tt
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists seq layout python test signoff sim demo speed crossings thd plots layout-plots clean
+.PHONY: all netlists seq seq-flow layout pex array-plan python test signoff sim demo speed crossings thd plots layout-plots clean
 
-all: netlists seq layout
+all: netlists seq layout pex
 
 # the model, measurement and trim package with its plot and test extras
 python: $(BUILD)/python.stamp
@@ -32,10 +32,25 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 # the drawn cells, each from its own Magic script
 layout: $(DRAWN:%=$(BUILD)/layout/%.mag)
 
+$(BUILD)/layout/ulua_acc_array.mag: layout/ulua_acc_array_plan.tcl
+
 $(BUILD)/layout/%.mag: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# the project's extraction that the whole-circuit benches simulate: Magic's netlist of each
+# drawn cell (signoff extract) with its parallel fingers merged
+pex: $(DRAWN:%=$(BUILD)/pex/%.spice)
+
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.mag $(BUILD)/xschem/%.spice layout/pex.py
+	@mkdir -p $(@D)
+	signoff extract layout/extract.toml $* > $(BUILD)/pex/$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
+	python3 layout/pex.py $(BUILD)/extracted/$*.spice $@
+
+# the array's placement and strap tables, committed; rewritten only on purpose (about 4 CPU minutes)
+array-plan: python
+	python3 layout/ulua_acc_array_plan.py
 
 # sequencer: RTL for d_cosim, and the synthesised netlist as kit cells
 seq: $(BUILD)/seq/ulua_sequencer.vvp $(BUILD)/seq/ulua_sequencer.spice
@@ -46,6 +61,11 @@ $(BUILD)/seq/ulua_sequencer.vvp: $(SEQ_RTL)
 
 $(BUILD)/seq/ulua_sequencer.spice: $(SEQ_RTL) synth/ulua_sequencer.ys synth/ulua_sequencer.sh synth/netlist_to_spice.py
 	bash synth/ulua_sequencer.sh
+
+# the sequencer through the stock OpenROAD flow, and the picture of the routed block
+seq-flow:
+	bash benches/seq_flow.sh
+	cp $(BUILD)/seq_flow/seq_flow.png doc/seq_flow.png
 
 # unit tests of the model, measurement and trim code, and the sequencer's own bench
 test: python

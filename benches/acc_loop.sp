@@ -3,10 +3,6 @@
 
 .param l_dc=1e9
 
-* the array's dummy ring floats, as drawn, so every node gets a 1 TOhm path for the
-* operating point
-.option rshunt=1e12
-
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0

@@ -3,7 +3,7 @@
 
 * capacitances in fF
 .param adb1=1000 adb2=200
-.param cf_acc=1920 ctap=2160 coff=600 cgt=280 cnext=1000 cmiller=1500
+.param cf_acc=1920 ctap=2160 coff=600 cgt=280 cnext=1000
 .param cf_adb1=2000 cf_adb2=500 cwire=100
 .param load1=1400 load2=640 load3=500 load_adb2=120
 .param l_dc=1e9
@@ -32,8 +32,6 @@ vrstb rst_b 0 {vdd}
 iba vdd ira 10u
 xba ira vbpa vbna cmrefa vcma vcmia vtpa vtna vdd 0 ulua_bias
 xoa bap ban oap oan o1ap o1an cab vbpa vbna vdd 0 ulua_ota
-cma oap 0 {0.05*cmiller*1e-15}
-cmb oan 0 {0.05*cmiller*1e-15}
 xfap oan aap vdd ulua_bench_branch c={cf_acc} sw=4 near=1
 xfan oap aan vdd ulua_bench_branch c={cf_acc} sw=4 near=1
 xtap aap vcma vdd ulua_bench_branch c={ctap} sw=4 near=0

@@ -690,11 +690,12 @@ and LVS on the four:
        at each row end, its own N-well tied to tail; loads interdigitated; second stage,
        Miller capacitors and resistors mirrored; inputs 82 fF each
    * - ulua_acc_array
-     - 241.7 x 163.2, 39,443
-     - 568 units in 31 columns and 19 rows inside a ring of dummies, each tap's units of
-       one side about the centre and the sides interleaved; top plates on metal 4 straps
-       to buses north of the array, bottom plates through their own via2 to metal 2
-       buses south of it; sum_p and sum_n carry 149 and 176 fF of wiring
+     - 256.4 x 174.1, 44,650
+     - 568 units in 33 columns and 19 rows inside a ring of dummies, each tap's units of
+       one side about the centre and the sides interleaved; eight columns at the centre
+       hold only summing-node units; top plates on metal 4 straps to buses north of the
+       array, bottom plates through their own via2 to metal 2 buses south of it; sum_p
+       and sum_n carry 77 and 76 fF of wiring
 
 Three findings of the extraction stand. Magic counts metal 4 over metal 3 under a MIM as a
 capacitor in parallel with it, 84 aF/um2, so the CMFB's capacitors read 4.6 % large in
@@ -708,41 +709,84 @@ the drawn OTA, CMFB and transmission gate extracted and the array's schematic, s
 ss_cold read settle_acc 0.012 % (schematic 0.0128 %), and acc_loop read 87.7 degrees at
 tt and 98.8 at ss_cold.
 
-The array's placement and the three strap lanes of each column are tables in its script,
-found by a search that was run outside the repository and is not committed yet
-(signoff/pending). The array's pitch is 7.36 um across and 5.90 um along the columns,
-wider than the 6.12 um of the plan. The generator draws each unit's bottom-plate contact strip on its east side,
-and capm.11 wants 1.34 um from that strip's metal 3 to the next unit's capm. The array's
-summing nodes carry 149 fF (sum_p) and 176 fF (sum_n) of extracted wiring, of which 38
-and 37 fF lie across their own feedback capacitor and 18 and 27 fF couple to the other
-side's output. The two sides differ by 27 fF, which the next placement should even out,
-and those figures are to be read against the summing-node room once the whole circuit
-runs on the extraction. The dummy units float, their top plate joined to their own
-bottom plate, so acc_loop gives every node 1 TOhm to ground (``.option rshunt``) for its
-operating point; without it ngspice found the matrix singular at the dummies' nets and
-two of the four corners gave no phase margin. With all four cells extracted, acc_loop
-reads 86.4 (tt), 87.3 (ss_hot), 96.0 (ss_cold) and 85.7 degrees (ff_cold), and the
-dropped via2 on one unit's bottom plate fails LVS (``signoff run signoff/ulua_acc.toml``
-of commit 7925b6a).
+The first placement of the array (commit 7925b6a, 31 columns, 39,443 um2) ran every
+column's straps over units of other nets, and its summing nodes carried 149 fF (sum_p)
+and 176 fF (sum_n) of extracted wiring, 38 and 37 fF of it across their own feedback
+capacitor and 18 and 27 fF to the other side's output; the two sides differed by 27 fF.
+The second placement gives the summing nodes eight columns of their own, four a side,
+each holding only feedback, offset-trim and gain-trim units of one side, so that no
+other strap runs over them and theirs runs over nothing else; elsewhere a column holds at
+most three top-plate nets. sum_p and sum_n now carry 77 and 76 fF, of which 29 and 35 fF
+lie across their own feedback capacitor and 4.6 and 4.1 fF couple to the other side's
+output. The price is two more columns: 256.4 by 174.1 um, 44,650 um2. The placement and
+strap tables come from three small integer programs (layout/ulua_acc_array_plan.py, SciPy's
+HiGHS with a node limit, four CPU minutes, the same tables on two runs), which write
+layout/ulua_acc_array_plan.tcl for the layout script to source; ``make array-plan``
+rewrites it. The first placement's tables had come from a search run outside the
+repository.
 
-The whole-circuit rows still run on the schematic cells, because the extraction doubles
-their cost. Magic extracts each finger as its own device, so the OTA's 17 devices become
-188 and the circuit's MOSFETs go from 723 to about 1,240. The 7.5 us speed deck with the
-three cells extracted (Sparse 1.3) took 346 CPU s against 155 for the schematic, with the
-same time points and iterations, so the whole-circuit runs, nearly all of CI's CPU,
-would take about twice as long, and CI took 118 minutes of its 120 before. The extracted
-netlist will be carried into the whole circuit with the parallel fingers of each device
-merged, as the project's own extraction of the same layout, which holds all of Magic's
-capacitance. Magic's own merge (``ext2spice merge aggressive``) is not that: it gives the
-input pair as 64 copies (M=64) of one 8 um finger, and copies share one mismatch draw,
-which would give the pair the offset of a single finger. The merge must sum the widths
-instead, as the schematic's W=512 in 64 fingers does. A trial of that merge on the OTA's
-extraction (shorted dummies dropped, widths and junctions summed, every extracted
-capacitor kept) gave back the schematic's nine devices, and the speed deck with it and
-the extracted CMFB and gate took 216 CPU s on Sparse 1.3 and 151 on KLU, against 188 and
-126 for the schematic run beside it, with the usual 21,600 iterations on both solvers.
-KLU did not stall on that netlist, but it did on two others, so it is not yet trusted
-with extracted cells.
+The array's pitch is 7.36 um across and 5.90 um along the columns, wider than the 6.12 um
+of the plan. The generator draws each unit's bottom-plate contact strip on its east side,
+and capm.11 wants 1.34 um from that strip's metal 3 to the next unit's capm. The dummy
+units have their top plate joined to their own bottom plate and otherwise float. With
+Magic's netlist as signoff simulates it, those plates and the array's untapped substrate
+are nodes with only capacitance, and acc_loop needed 1 TOhm on every node (``.option
+rshunt``) for its operating point; with the second placement two of its four corners
+failed even so (gmin and source stepping both failed at ss_cold and ff_cold). The project's
+extraction below removes those nodes exactly, acc_loop runs on it without the shunt, and
+the dropped via2 on one unit's bottom plate fails LVS (``signoff run
+signoff/ulua_acc.toml``, SIGNOFF PASS, acc_loop 87.1 (tt), 88.2 (ss_hot), 98.0 (ss_cold)
+and 86.2 degrees (ff_cold)).
+
+The project's extraction
+------------------------
+
+Magic extracts each finger as its own device, so the OTA's 17 devices become 188 and the
+circuit's MOSFETs go from 723 to about 1,240. The 7.5 us speed deck with the first three
+cells extracted that way (Sparse 1.3) took 346 CPU s against 155 for the schematic, with
+the same time points and iterations. Magic's own merge (``ext2spice merge aggressive``)
+gives the input pair as 64 copies (M=64) of one 8 um finger, and copies share one mismatch
+draw, which would give the pair the offset of a single finger.
+
+layout/pex.py therefore makes the netlist that the whole-circuit benches and acc_loop
+simulate (``extracted`` in both configurations, ``make pex``), from Magic's netlist of
+each drawn cell as ``signoff extract`` writes it (layout/extract.toml names the cells):
+
+- parallel fingers (same model, gate, bulk and length, the same two diffusion nets in
+  either order) become one device whose widths, junction areas and perimeters add and
+  whose nf counts the fingers, as the schematic writes W=512 nf=64; the OTA's 188 devices
+  become 20 (its nine, one merged group of dummies, six resistor segments, four MIMs);
+- a MIM with both plates on one net goes, and a net left with only wire capacitance is
+  removed by the star-mesh transform, C_ij = C_i C_j / sum C, exact for a node that holds
+  no charge: the array's 167 dummy plates, 3,613 fF of Magic's wiring becoming 3,347 fF;
+- the substrate that Magic names untied_substrate in the array, which has no tap of its
+  own, is the macro's ground, node 0;
+- wire capacitances under 0.05 fF are left out.
+
+On the 10 us speed deck at tt (``signoff sim benches/speed.toml speed``, with other
+simulations on the 8 cores), the extraction with every wire capacitance kept moved no held sample
+by more than 0.02 nV against Sparse 1.3 on the same netlist; leaving out the capacitances
+under 0.01 fF moved them by 2 uV at most, and under 0.05 fF by 12 uV, while the schematic
+differs from the extraction by up to 3.0 mV in the first samples after release. KLU took
+33,841 iterations on the extraction and 34,328 on the schematic, with no stall, and
+Sparse 1.3 took twice KLU's time on the extraction (594 against 311 s), so every
+whole-circuit run stays on KLU. Run beside each other and beside a settle run, the schematic
+took 188 CPU s and the extraction 242 (29 % more): matrix load 140 against 175 s, truncation-error checks 7
+against 20 s, factoring 15 against 19 s. The added cost is the wire capacitance, about
+3,000 capacitors in the whole circuit (the transmission gate's eight in each of its
+instances, the array's 1,078), each loaded at every iteration and checked for truncation
+error at every time point.
+
+The estimated wire loads that the extraction now carries are gone: the array's bottom
+plates (5 % of each tap) and the OTA's own Miller capacitors' bottom plates (5 % of
+1.5 pF on each output, in ulua_adb_amp and ota_ac). What no layout draws stays estimated,
+each with its reason in the netlist: 5 fF on each plate bus between the array and its
+switches, 10 fF on each summing bus to the OTA, 40 fF on each output to the CMFB, the
+gain-trim gates and the pins, 40 fF on each offset-trim bus, and the delay blocks' and
+the bias's own estimates. The bias and the delay blocks' capacitors and switches are not
+drawn, so signoff reports every whole-circuit row as met on the schematic. With the
+extraction, ``signoff sim`` of settle at ss_cold read settle_acc 0.0146 %, settle_adb1
+0.0021 % and settle_adb2 0.0041 % (schematic 0.0128, 0.0009 and 0.0028 %).
 
 A project path with capitals
 ----------------------------

@@ -1,5 +1,6 @@
 drc off
 crashbackups stop
+set root [pwd]
 file mkdir build/layout
 cd build/layout
 
@@ -10,50 +11,21 @@ set px 7.36
 # along: capm.11 against the 0.2 um plate surround (5.86 um minimum)
 set py 5.90
 
-# placement: columns -15..15, rows 9 down to -9, inside one ring of dummies; "--" is a dummy.
-# Every tap, the feedback (fb) and the offset trims (o1..o3) have their centroid on the centre cell;
-# the g cells on the north and south edges are the gain trim, o0 sits one row off the centre.
-set plan {
-     6p  7n  5n  6n  4p  7p  7n  2n  9p  5p  8p fbn fbp g4p g4p g3p g3p g1p  -- fbp  --  5n  --  --  --  7n  3p  6p  --  4p  6n
-     6p  4n  5n  6n  3n  7p  6n  2p  9n  5p  8p fbp  8n g4p g4p o1p g2p g0p  -- fbn  3n  5n  --  --  7p  7n  7p  6p  --  4p  6n
-     6p  4n  5n  4p  4p  7p  7n  5n  6n  5p  8p o3n  8n o3p fbp o1n fbn o3n  8p o3p  8n  5n  6p  5p  7p  7n  7p  4n  5n  4p  6n
-     6p  4n  5p  4p  7n  7p  1n  5n  6n  5p  3p fbn  8n o3p fbp fbn fbn fbp fbn fbp  1p  5n  6p  5p  6p  7n  3p  6p  5p  4p  6n
-     6p  4n  5p  6n  4p  7p  6n  5n  6n  5p  3p fbn  8n fbn fbp fbp fbn fbp fbn fbn  8n  5n  6p  5p  6p  7n  4n  4n  5n  4p  6n
-     6p  4n  5p  4p  4p  7p  7n  5n  6n  0p  3p fbn 10p fbn fbp fbn fbn fbp fbn fbp  3n  5n  6p  5p  7p  7n  4n  4n  5p  7p  6n
-     6p  1p  5n  4p  3n  7p  6n  5n  6n  5p  8p fbp  8n fbn fbp fbp fbn 11p  8p fbp  3n  5n  6p  5p  6p  7n  7p  4n  5p  4p  6n
-     6p  4n  5p  4p  7n  7p  6n  5n  6n  5p  3p o3n  8n fbn fbp fbp fbn fbp 10n o3p  3n  5n  6p  5p  7p  7n  4n  4n  5n  7p  6n
-     6p  4n  5p  4p  7n  7p  6n  5n  6n  5p  3p o2n fbp 11n o2p o0p o2n fbp  8p o2p  3n  0n  6p  5p  6p  7n  4n  4n  5p  4p  6n
-     5n  4n  5p  0n  3n  4n  7n  5n  6n 10n  3p o3p fbp 11n fbp  -- fbn o3n  8p o3n  3n 10p  6p  5p  6p  4p  4n  0p  5n  1n  5p
-     6p  4n  5p  4p  7n  7p  6n  5n  6n  5p  3p 11p  8n o2p o2p o0n o2n o2n  8p 11n  3n  0n  6p  5p  7p  7n  4n  4n  5n  4p  6n
-     6p  4n  5p  6n  3n  7p  7n  5n  6n  5p  3p fbp  8n fbn fbp fbn fbn 11p 10n fbn  3n  5n  6p  5p  6p  7n  3p  4n  5p  4p  6n
-     6p  4n  5n  6n  7n  7p  6n  5n  6n  5p  3p fbn fbp fbn fbp fbn fbn o3n  8p fbp  3n  5n  6p  5p  6p  7n  7p  6p  5n  4p  6n
-     6p  4n  5p  4p  4p  7p  7n  5n  6n  0p  3p fbp 10p fbn fbp fbp fbn o3n  8p fbp  8n  5n  6p  5p  6p  7n  3p  6p  5n  4p  6n
-     6p  7n  5n  4p  7n  7p  7n  5n  6n  5p  8p fbn fbp fbn fbp fbn fbn fbp  8p fbn  3n  5n  6p  5p  7p  7n  4n  4n  5n  4p  6n
-     6p  4n  5p  4p  4p  7p  7n  5n  6n  5p  1n fbn  8n o3p fbp fbp fbn fbp  8p fbn  8n  5n  6p  5p  6p  7n  4n  4n  5n  7p  6n
-     6p  7n  5n  4p  4p  7p  6n  5n  6n  5p  8p fbp  8n o3p fbp o1n fbn fbp  8p fbp  3n  5n  6p  5p  7p  7n  7p  6p  5n  4p  6n
-     6p  4n  --  6n  4p  7p  6n  --  --  5p  3p fbn  -- g0n g2n o1p g4n g4n fbn fbp  8n  5n  9n  2p  7p  7n  7p  4n  5p  4p  6n
-     6p  4n  --  6n  3n  7p  --  --  --  5p  -- o3n  -- g1n g3n g3n g4n g4n fbn o3p  8n  5n  9p  2n  1p  7n  3p  6p  5p  4p  6n
-}
+# placement, columns -16..16 and rows 9 down to -9, inside one ring of dummies ("--" is a dummy too).
+# Each tap, the feedback (fb) and the offset trims o1..o3 have their centroid on the centre cell.
+# Columns -4..-1 and 1..4 hold only summing-node units, one side each, so that no other strap runs
+# over them and theirs runs over nothing else; the gain trim (g) sits on their edges and o0 beside
+# the centre. Elsewhere each column has at most three top-plate nets, its straps in lanes W, C and E.
+# The tables (plan, lanes) are written by layout/ulua_acc_array_plan.py.
+source $root/layout/ulua_acc_array_plan.tcl
 
-# top-plate straps of each column, west to east: lanes W, C and E
-set lanes {
-    {t6_p t5_n -} {t4_n t7_n t1_p} {t5_n t5_p -} {t6_n t4_p t0_n} {t3_n t4_p t7_n} {t7_p t4_n -} {t6_n t7_n t1_n} {t5_n t2_p t2_n}
-    {t6_n t9_n t9_p} {t5_p t0_p t10_n} {t3_p t8_p t1_n} {sum_n t11_p sum_p} {sum_p t8_n t10_p} {sum_p t11_n sum_n} {sum_n - sum_p} {sum_p sum_n -}
-    {sum_n - sum_p} {sum_n t11_p sum_p} {sum_n t8_p t10_n} {sum_p t11_n sum_n} {t8_n t3_n t1_p} {t5_n t0_n t10_p} {t9_p t9_n t6_p} {t2_n t2_p t5_p}
-    {t1_p t7_p t6_p} {t7_n t4_p -} {t3_p t7_p t4_n} {t6_p t4_n t0_p} {t5_p t5_n -} {t4_p t7_p t1_n} {t6_n t5_p -}
-}
-
-# gain-trim pairs that share one met3 plate, and the unit of each that takes the via
-set shared {{-2 9 -1} {-2 8 -1} {0 9 1} {1 -9 1} {1 -8 1} {-1 -9 -1}}
-
-set ncol 15
+set ncol 16
 set nrow 9
 set columns {}
 for {set c -$ncol} {$c <= $ncol} {incr c} { lappend columns $c }
 
 # contact offsets from a unit's origin, which is the centre of its met3
 array set lane_x {W -2.53 C -0.73 E 1.07 J 0.17}
-array set ccov {W +0 C 0 E -0}
 
 proc um {value} { format %.3fum $value }
 proc rect {layer x1 y1 x2 y2} {
@@ -70,15 +42,15 @@ proc nets {token} {
 }
 
 # device cells
-foreach {key width anchor} {W 4.32 +0 C 4.32 0 E 4.32 -0 g0 2.09 -0 g1 3.01 -0} {
+foreach {key width anchor} {W 4.32 +0 C 4.32 0 E 4.32 -0 g0 2.09 +0 g1 3.01 +0} {
     set cell($key) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $width ccov $anchor]
-    # the small ones keep their capm's east edge where a unit's is, so that their contact falls on lane E
-    set shift($key) [expr {1.43 - ($width - 1.46) / 2.0}]
+    # the small ones keep their capm's west edge where a unit's is, so that their contact falls on lane W
+    set shift($key) [expr {($width - 4.32) / 2.0}]
+    set landing($key) [expr {$width - 2.77}]
 }
 file delete -force ulua_acc_array.mag
 load ulua_acc_array
 
-array set token {}
 set r $nrow
 foreach line [split [string trim $plan] \n] {
     set c -$ncol
@@ -90,7 +62,7 @@ foreach line [split [string trim $plan] \n] {
 }
 set c -$ncol
 foreach entry $lanes {
-    foreach {lane} {W C E} net $entry { set netlane($c,$net) $lane }
+    foreach lane {W C E} net $entry { set netlane($c,$net) $lane }
     set lanelist($c) $entry
     incr c
 }
@@ -107,31 +79,28 @@ for {set c [expr {-$ncol - 1}]} {$c <= $ncol + 1} {incr c} {
             rect metal4 [expr {$x + 0.905}] [expr {$y - 0.2}] [expr {$x + 3.07}] [expr {$y + 0.2}]
             continue
         }
-        set top [lindex [nets $item] 0]
         set kind [string range $item 0 1]
-        if {$kind eq "g0" || $kind eq "g1"} {
-            getcell $cell($kind) child 0 0 parent [um [expr {$x + $shift($kind)}]] [um $y]
-        } else {
-            getcell $cell($netlane($c,$top)) child 0 0 parent [um $x] [um $y]
+        if {$kind ne "g0" && $kind ne "g1"} {
+            set kind $netlane($c,[lindex [nets $item] 0])
         }
+        getcell $cell($kind) child 0 0 parent [um [expr {$x + $shift($kind)}]] [um $y]
+        set unit($c,$r) $kind
     }
-}
-foreach pair $shared {
-    lassign $pair c r
-    set x [expr {min($c, $c + 1) * $px}]
-    rect metal3 [expr {$x + 3.09}] [expr {$r * $py - 2.36}] [expr {$x + $px - 3.09}] [expr {$r * $py + 2.36}]
 }
 
 # bus rows: top plates north of the ring, bottom plates south of it
 set north [expr {($nrow + 1) * $py + 3.6}]
 set south [expr {-($nrow + 1) * $py - 2.9}]
-# the summing buses come first and stand apart, since every fF there slows the settling
+# taps that dump in the same slot lie side by side, since they join the same summing node then
 set topnets {sum_p sum_n}
-for {set i 0} {$i < 12} {incr i} { lappend topnets t${i}_p t${i}_n }
+foreach side {p n} {
+    foreach i {0 4 8 1 5 9 2 6 10 3 7 11} { lappend topnets t${i}_$side }
+}
 set y $north
 foreach net $topnets {
     set bus($net) $y
-    set y [expr {$y + ($net eq "sum_p" ? 2.4 : $net eq "sum_n" ? 1.7 : 0.7)}]
+    # top-plate buses run most of the array's width, so they keep 0.86 um apart to cut their coupling
+    set y [expr {$y + ($net eq "sum_p" ? 2.4 : 1.2)}]
 }
 set botnets {out_p out_n}
 for {set i 0} {$i < 12} {incr i} { lappend botnets b${i}_p b${i}_n }
@@ -149,42 +118,41 @@ foreach c $columns {
         if {$net eq "-"} continue
         set rows {}
         for {set r -$nrow} {$r <= $nrow} {incr r} {
-            if {[info exists token($c,$r)] && $token($c,$r) ne "--" && [lindex [nets $token($c,$r)] 0] eq $net} { lappend rows $r }
+            if {$token($c,$r) ne "--" && [lindex [nets $token($c,$r)] 0] eq $net} { lappend rows $r }
         }
         set low [expr {[lindex $rows 0] * $py - 1.965}]
-        set high [expr {[lindex $rows end] * $py}]
         set xs [expr {$x + $lane_x($lane)}]
         if {$lane eq "E"} {
-            # the east lane steps west above its last unit, clear of the dummies' shorts on that lane
+            # the east lane steps west below the first dummy above its last unit, clear of that dummy's short
+            set r [expr {[lindex $rows end] + 1}]
+            while {$r <= $nrow && $token($c,$r) ne "--"} { incr r }
+            set high [expr {($r - 1) * $py}]
             rect metal4 [expr {$xs - 0.17}] $low [expr {$xs + 0.17}] [expr {$high + 2.95}]
             rect metal4 [expr {$x + $lane_x(J) - 0.17}] [expr {$high + 2.55}] [expr {$xs + 0.17}] [expr {$high + 2.95}]
             set low [expr {$high + 2.55}]
             set xs [expr {$x + $lane_x(J)}]
         }
         set yb $bus($net)
-        rect metal4 [expr {$xs - 0.17}] $low [expr {$xs + 0.17}] [expr {$yb + 0.4}]
-        rect via3 [expr {$xs - 0.16}] [expr {$yb + 0.04}] [expr {$xs + 0.16}] [expr {$yb + 0.36}]
+        rect metal4 [expr {$xs - 0.17}] $low [expr {$xs + 0.17}] [expr {$yb + 0.34}]
+        rect via3 [expr {$xs - 0.16}] [expr {$yb + 0.01}] [expr {$xs + 0.16}] [expr {$yb + 0.33}]
         lappend span($net) $xs
     }
 }
 
 # bottom-plate landings and tracks
-foreach pair $shared {
-    lassign $pair c r land
-    set skip([expr {$land == $c ? $c + 1 : $c}],$r) 1
-}
 foreach c $columns {
     set x [expr {$c * $px}]
     set order {}
     for {set r -$nrow} {$r <= $nrow} {incr r} {
-        if {![info exists token($c,$r)] || $token($c,$r) eq "--" || [info exists skip($c,$r)]} continue
+        if {$token($c,$r) eq "--"} continue
         set net [lindex [nets $token($c,$r)] 1]
         if {[lsearch $order $net] < 0} { lappend order $net }
         set k [lsearch $order $net]
         set xt [expr {$x + 1.55 + 0.4 * $k}]
+        set xv [expr {$x + $landing($unit($c,$r))}]
         set y [expr {$r * $py}]
-        rect via2 [expr {$x + 1.55}] [expr {$y - 0.14}] [expr {$x + 1.83}] [expr {$y + 0.14}]
-        rect metal2 [expr {$x + 1.505}] [expr {$y - 0.14}] [expr {max($xt + 0.31, $x + 1.905)}] [expr {$y + 0.14}]
+        rect via2 $xv [expr {$y - 0.14}] [expr {$xv + 0.28}] [expr {$y + 0.14}]
+        rect metal2 [expr {$xv - 0.045}] [expr {$y - 0.14}] [expr {max($xt + 0.31, $xv + 0.355)}] [expr {$y + 0.14}]
         rect via1 $xt [expr {$y - 0.13}] [expr {$xt + 0.26}] [expr {$y + 0.13}]
         set reach($c,$net) [expr {$y + 0.16}]
     }
@@ -198,21 +166,15 @@ foreach c $columns {
 }
 
 # buses and port labels
-foreach net $topnets {
-    set xs [lsort -real $span($net)]
-    set x1 [expr {[lindex $xs 0] - 0.6}]
-    rect metal3 $x1 $bus($net) [expr {[lindex $xs end] + 0.3}] [expr {$bus($net) + 0.4}]
-    box values [um $x1] [um $bus($net)] [um [expr {$x1 + 0.3}]] [um [expr {$bus($net) + 0.4}]]
-    label $net c metal3
-    port make
-}
-foreach net $botnets {
-    set xs [lsort -real $span($net)]
-    set x1 [expr {[lindex $xs 0] - 0.6}]
-    rect metal2 $x1 $bus($net) [expr {[lindex $xs end] + 0.3}] [expr {$bus($net) + 0.28}]
-    box values [um $x1] [um $bus($net)] [um [expr {$x1 + 0.3}]] [um [expr {$bus($net) + 0.28}]]
-    label $net c metal2
-    port make
+foreach {nets layer height} [list $topnets metal3 0.34 $botnets metal2 0.28] {
+    foreach net $nets {
+        set xs [lsort -real $span($net)]
+        set x1 [expr {[lindex $xs 0] - 0.6}]
+        rect $layer $x1 $bus($net) [expr {[lindex $xs end] + 0.3}] [expr {$bus($net) + $height}]
+        box values [um $x1] [um $bus($net)] [um [expr {$x1 + 0.3}]] [um [expr {$bus($net) + $height}]]
+        label $net c $layer
+        port make
+    }
 }
 
 select top cell

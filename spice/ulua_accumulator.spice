@@ -131,31 +131,34 @@ xop1_n o1_n vcm offset_trim1_b offset_trim1 vdd vss ulua_tg
 xop0_p o0_p vcm offset_trim0_b offset_trim0 vdd vss ulua_tg
 xop0_n o0_n vcm offset_trim0_b offset_trim0 vdd vss ulua_tg
 
-* estimated wire loads: 5 % of each capacitor on its bottom plate, 5 fF on each top plate
-cw_b0_p b0_p vss 6f
-cw_b0_n b0_n vss 6f
-cw_b1_p b1_p vss 6f
-cw_b1_n b1_n vss 6f
-cw_b2_p b2_p vss 4f
-cw_b2_n b2_n vss 4f
-cw_b3_p b3_p vss 32f
-cw_b3_n b3_n vss 32f
-cw_b4_p b4_p vss 70f
-cw_b4_n b4_n vss 70f
-cw_b5_p b5_p vss 98f
-cw_b5_n b5_n vss 98f
-cw_b6_p b6_p vss 98f
-cw_b6_n b6_n vss 98f
-cw_b7_p b7_p vss 70f
-cw_b7_n b7_n vss 70f
-cw_b8_p b8_p vss 32f
-cw_b8_n b8_n vss 32f
-cw_b9_p b9_p vss 4f
-cw_b9_n b9_n vss 4f
-cw_b10_p b10_p vss 6f
-cw_b10_n b10_n vss 6f
-cw_b11_p b11_p vss 6f
-cw_b11_n b11_n vss 6f
+* estimated wire loads between cells, which no layout draws yet. The array's extraction
+* carries its plates, straps and buses, and the OTA's its own Miller capacitors' plates.
+* Each plate bus runs from the array's edge to its tap's two switches, about 50 um of
+* metal 2 at 0.1 fF/um: 5 fF.
+cw_b0_p b0_p vss 5f
+cw_b0_n b0_n vss 5f
+cw_b1_p b1_p vss 5f
+cw_b1_n b1_n vss 5f
+cw_b2_p b2_p vss 5f
+cw_b2_n b2_n vss 5f
+cw_b3_p b3_p vss 5f
+cw_b3_n b3_n vss 5f
+cw_b4_p b4_p vss 5f
+cw_b4_n b4_n vss 5f
+cw_b5_p b5_p vss 5f
+cw_b5_n b5_n vss 5f
+cw_b6_p b6_p vss 5f
+cw_b6_n b6_n vss 5f
+cw_b7_p b7_p vss 5f
+cw_b7_n b7_n vss 5f
+cw_b8_p b8_p vss 5f
+cw_b8_n b8_n vss 5f
+cw_b9_p b9_p vss 5f
+cw_b9_n b9_n vss 5f
+cw_b10_p b10_p vss 5f
+cw_b10_n b10_n vss 5f
+cw_b11_p b11_p vss 5f
+cw_b11_n b11_n vss 5f
 cw_t0_p t0_p vss 5f
 cw_t0_n t0_n vss 5f
 cw_t1_p t1_p vss 5f
@@ -180,10 +183,14 @@ cw_t10_p t10_p vss 5f
 cw_t10_n t10_n vss 5f
 cw_t11_p t11_p vss 5f
 cw_t11_n t11_n vss 5f
-cw_sum_p sum_p vss 30f
-cw_sum_n sum_n vss 30f
-cw_out_p out_p vss 100f
-cw_out_n out_n vss 100f
+* the summing buses from the array's north edge to the OTA's inputs and their reset gates
+cw_sum_p sum_p vss 10f
+cw_sum_n sum_n vss 10f
+* the outputs from the OTA round the array to its feedback bus on the south edge, the CMFB,
+* the gain-trim gates and the pins, about 400 um
+cw_out_p out_p vss 40f
+cw_out_n out_n vss 40f
+* the offset-trim buses join eight gates each
 cw_bus_p bus_p vss 40f
 cw_bus_n bus_n vss 40f
 .ends

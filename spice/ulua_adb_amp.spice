@@ -11,8 +11,8 @@ xr2 o1n zn vss sky130_fd_pr__res_high_po w=0.35 l=3 mult=1 m=1
 xc1 zp outp sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mf=1 m=1
 xc2 zn outn sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mf=1 m=1
 
-* bottom-plate estimate, 5 % of the added and of the cell's own 1.5 pF
-* the cell holds kit devices alone, so its share is carried here
-cbp outp vss {0.05*(cadd+1500)*1e-15}
-cbn outn vss {0.05*(cadd+1500)*1e-15}
+* bottom-plate estimate, 5 % of the added capacitors, which no layout draws yet; the OTA's
+* own 1.5 pF and their plates are in its extraction
+cbp outp vss {0.05*cadd*1e-15}
+cbn outn vss {0.05*cadd*1e-15}
 .ends
