@@ -1,39 +1,14 @@
-"""The project's extraction of a drawn cell, for the whole-circuit benches.
-
-python3 layout/pex.py build/extracted/CELL.spice build/pex/CELL.spice   (make pex)
-
-The input is Magic's flat netlist of the cell (``signoff extract layout/extract.toml CELL``), every finger its own
-device and every wire capacitance kept. Three steps make it the netlist that the benches
-simulate:
-
-1. Parallel fingers merge into one device: same model, gate, bulk and length, and the
-   same pair of source and drain nets in either order. Widths, junction areas and
-   perimeters add, and nf counts the fingers, which is how the schematic writes the
-   device (W=512 nf=64), so the merged device has the schematic's mismatch draw and model
-   bin. Dummies (source joined to drain) merge the same way and stay, with their gate and
-   junction load.
-2. A MIM capacitor with both plates on one net (the array's dummy units) carries no charge
-   and goes. A net left with only wire capacitances (a dummy's floating plate) is removed
-   by the star-mesh transform, C_ij = C_i C_j / sum C, which is exact for a node that
-   holds no charge.
-3. Magic names the substrate of a cell without a tap of its own ``untied_substrate``; in
-   the macro that substrate is the chip's ground, held by the taps around it, so it
-   becomes node 0. Wire capacitances between the same two nets add, and those under
-   0.05 fF are left out: they are half of the array's and a quarter of the gate's, 0.3 and
-   2.8 % of their capacitance, and leaving them out moved the whole circuit's held samples
-   by 12 uV at most and saved 13 % of its CPU (design notes).
-
-Resistors keep their segments. The merged netlist keeps all of Magic's wire capacitance
-but for the floating plates' share, which the transform puts in series.
-"""
+"""Magic's netlist of a drawn cell as the whole-circuit benches simulate it (make pex)."""
 import collections
 import itertools
 import sys
 
+# the array has no tap of its own; in the macro its substrate is the chip's ground
 SUBSTRATE = "untied_substrate"
-# wire capacitances under 0.05 fF are left out (see 3. above)
-SMALLEST = 5e-17
 GROUND = "0"
+
+# smaller wire capacitances moved no held sample by more than 12 uV (design notes)
+SMALLEST = 5e-17
 
 
 def number(text):
@@ -70,6 +45,8 @@ def parse(lines):
     return header, devices, caps, resistors
 
 
+# Fingers merge by adding widths and counting them in nf, as the schematic writes W=512 nf=64.
+# Magic's own merge gives M=64 copies of one finger instead, and copies share one mismatch draw.
 def merge_fingers(devices):
     groups = collections.OrderedDict()
     others = []
@@ -95,6 +72,7 @@ def merge_fingers(devices):
     return merged, others
 
 
+# exact for a node that holds no charge, such as a dummy unit's floating plate
 def star_mesh(caps, floating):
     """Remove each floating net: C_ij = C_i C_j / sum C over its neighbours i, j."""
     pairs = collections.defaultdict(float)
