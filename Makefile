@@ -102,7 +102,7 @@ crossings: all python
 thd: all python
 	signoff run benches/thd.toml
 
-# the datasheet's plots, from the prototype and the last sign-off run's values
+# the datasheet's plots, from the prototype and the last sign-off run's tones_tt and trimmed values
 plots: python
 	python3 doc/plots.py
 

@@ -6,9 +6,9 @@ output once per 2 us input period, at one common instant, and delivers fully dif
 samples at 2 MS/s that follow the twelve-tap prototype below. Gain and offset are set at
 production test through two 5-bit code pins. Every figure on this page names the run
 that made it and says whether it comes from the model, the schematic or an extracted
-layout. Every performance figure of the macro comes from the schematic netlists; the
-sizes of the drawn cells and the accumulator's loop on them, under Capacitors and area,
-come from extracted layouts.
+layout. The whole-circuit figures simulate the drawn accumulator cells (OTA, CMFB,
+capacitor array, transmission gate) from their extracted layouts and every other block
+from its schematic; the noise, yield and model-agreement figures come from the model.
 
 Prototype
 ---------
@@ -25,10 +25,11 @@ The curve above is the model (``doc/plots.py``).
 Performance
 -----------
 
-All figures below come from the schematic netlists, with estimated wire loads, at the
-four corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
+The figures below come from the extracted accumulator cells and the schematics of the
+other blocks, with estimated wire loads where no layout draws the wire, at the four
+corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
 (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). They come from one ``signoff run`` of commit
-c8d658f (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
+7c0ea1d (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
 lists every row that is not met or not built.
 
 .. list-table::
@@ -40,65 +41,170 @@ lists every row that is not met or not built.
      - Result
    * - Gain against the prototype at 5, 25 and 50 kHz, mid-code trims, tt
      - +/-0.25 dB
-     - -0.034, -0.020 and -0.022 dB
+     - -0.070, -0.067 and -0.067 dB
    * - Accumulator settling at the end of its transfer
      - 0.1 %
-     - 0.0061 (tt), 0.0087 (ss_hot), 0.0128 (ss_cold), 0.0323 % (ff_cold)
+     - 0.0095 (tt), 0.0109 (ss_hot), 0.0146 (ss_cold), 0.0208 % (ff_cold)
    * - Delay-block settling at the end of tick 13, ADB1 and ADB2
      - 0.1 %
-     - at most 0.0136 % (ADB1, ff_cold) and 0.0108 % (ADB2, ff_cold)
+     - at most 0.0126 % (ADB1, ff_cold) and 0.0066 % (ADB2, ss_hot)
    * - Loop phase margins, ADB1, ADB2, accumulator, common mode
      - 50 deg
-     - 72.3 to 75.4, 90.2 to 92.1, 84.7 to 87.5, 85.9 to 94.3 deg
+     - 71.7 to 74.7, 89.6 to 91.4, 83.8 to 86.3, 87.8 to 95.5 deg
    * - OTA DC gain with its loads
      - (60 dB in the plan)
      - 63.6 to 65.1 dB
    * - OTA input-referred offset, sigma of 30 mismatch samples
      - 1.3 mV (own row)
-     - 0.79 (ss_hot) to 0.83 mV (ss_cold)
+     - 0.72 (ss_hot) to 0.77 mV (ss_cold)
    * - Startup after the supply ramp, shortest reset
      - 50 us
-     - 6.5 (tt), 7.0 (ss_hot), 8.5 (ss_cold), 6.5 us (ff_cold)
+     - 6.5 (tt), 7.5 (ss_hot), 9.0 (ss_cold), 6.5 us (ff_cold)
    * - Held output for 0.25 V DC after start-up
      - 0.21 to 0.29 V (own row)
-     - 0.2491 to 0.2494 V
+     - 0.2476 to 0.2483 V
    * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples a corner
      - +/-0.25 dB
-     - -0.062 to 0.032, -0.042 to 0.019, -0.026 to 0.024 dB
+     - -0.086 to 0.020, -0.028 to 0.024, -0.023 to 0.025 dB
    * - Gain error at 25 kHz after trim
      - +/-0.2 dB
-     - -0.042 to 0.019 dB
+     - -0.028 to 0.024 dB
    * - First image (475 kHz) of the 25 kHz tone
      - -30 dBc
-     - -50.3 to -49.9 dBc
+     - -52.4 to -52.1 dBc
    * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5, screening value of the
        sign-off run
      - -60 dBc (stretch -70)
-     - -83.7 to -76.2 dBc
+     - -81.7 to -75.4 dBc
    * - THD as above, converged step control, no mismatch (``make thd``)
      - -60 dBc (stretch -70)
      - -78.2 (tt), -78.9 (ss_hot), -79.2 (ss_cold), -89.0 dBc (ff_cold), ``make thd`` of
-       commit 76278ab
+       commit 76278ab on the schematic cells
    * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
      - +/-3 mV
-     - -0.89 to 0.73 mV (before trim -6.18 to 3.60 mV)
+     - -0.83 to 1.12 mV (before trim -5.62 to 5.52 mV)
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
-     - 1.073, 1.040 and 0.033 mW
+     - 1.077, 1.044 and 0.034 mW
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
-   * - Output noise, yield, model agreement
-     - 350 uV, 95 %, 0.1 dB
-     - not built (model)
+   * - Output noise from 0 to 1 MHz (model: an estimate from .noise of each OTA in its
+       transfer configuration plus kT/C, since ngspice has no periodic noise analysis)
+     - 350 uVrms
+     - 294.5 (tt), 327.7 (ss_hot), 261.7 (ss_cold), 273.1 uVrms (ff_cold)
+   * - Yield at ss_hot, 500 capacitor and OTA mismatch draws trimmed by the trim
+       procedure (model)
+     - 95 %
+     - 100 % (ss_hot); 99.4 to 99.6 % at the other corners, for the record
+   * - Model's 25 kHz gain less the transistors' at mid-code trims
+     - +/-0.1 dB
+     - 0.023 (tt), 0.026 (ss_hot), 0.022 (ss_cold), 0.034 dB (ff_cold)
+   * - Sequencer through the stock OpenROAD flow at 64 MHz, 5 % derate: setup and hold
+       slack at the slow and fast Liberty, route violations
+     - 0 ns, 0
+     - setup 10.296 and 11.675 ns, hold 0.198 and 0.127 ns, no violation
 
 The THD of the sign-off run is a screening value: on the same deck its step control
-reads 4.6 dB better than the converged setting (design notes). The 5 kHz gain is fitted
+reads 4.6 dB better than the converged setting (design notes). The model's figures come
+from ``signoff sim signoff/ulua.toml model`` of commit cc5f2f3 at each corner. The 5 kHz gain is fitted
 over a tenth of its period, and moving the window by a slot moves it by up to 0.03 dB.
 
 .. image:: passband_tt.png
 
-The points are tones_tt of the same run (schematic, tt); the curve is the prototype.
+The points are the same run's tones_tt at mid-code trims (tt) and both trimmed samples of
+every corner, each placed at the prototype's gain plus its measured difference (extracted
+accumulator cells; ``doc/plots.py``); the curve is the prototype.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Pin
+     - Function
+   * - in_p, in_n
+     - held DAC output, 1 Vpp differential full scale, common mode vdd/2 within 0.1 V,
+       settled from tick 3 of slot S0
+   * - out_p, out_n
+     - differential output, common mode vcm, valid at the falling edge of out_valid and
+       reset between slots
+   * - out_valid
+     - high while the next stage should track, which holds from its falling edge
+   * - dac_load
+     - rising edge once an input period, when the DAC takes its next code
+   * - clk
+     - 32 MHz, 16 ticks an output slot of 500 ns
+   * - rst_n
+     - asynchronous, active low, at least 16 clk periods once vdd, iref and clk are valid
+   * - iref
+     - 10 uA into the pin
+   * - vcm
+     - output common-mode reference, vdd/2
+   * - gain_trim[4:0]
+     - offset binary, code 16 nominal, 0.52 % a step
+   * - offset_trim[4:0]
+     - bit 4 the sign (set for a negative correction), bits 3 to 0 the magnitude, about
+       1 mV a step
+   * - vdd, vss
+     - 1.62 to 1.98 V
+
+Timing
+------
+
+An input period of 2 us holds four output slots, S0 to S3, of 16 clk ticks each. The
+output of polyphase phase m leaves in the slot after it, so the latency is one slot.
+Every switch control is a registered output of the sequencer, so phases that must not
+overlap are a whole tick (31.25 ns) apart at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Phase
+     - Ticks of the slot
+     - Use
+   * - dac_load
+     - 0 of S0
+     - the DAC updates on its rising edge
+   * - acc_rst
+     - 1 to 2
+     - the accumulator's feedback capacitor is cleared
+   * - acc_xfer
+     - 4 to 15
+     - the dumping taps' charge moves to the feedback capacitor
+   * - out_valid
+     - 4 to 14
+     - the next stage tracks, and samples on the falling edge, 344 ns into the transfer
+   * - delay-block flip
+     - 1 to 15 of the flip slot
+     - the new capacitor enters the loop; the old one is released at tick 0
+   * - tap sample from a delay block
+     - 1 to 14, summing side open after 13
+     - bottom-plate sampling
+   * - input sample
+     - 3 to 12 of S0, summing side open after 11
+     - the common sampling instant of every input branch
+
+Trim procedure
+--------------
+
+At 27 C and 1.8 V, with gain code 16 and offset code 0, the tester applies a DC input of
++v and then -v (0.4 V in the benches) and reads the held differential output each time,
+y+ and y-. The gain is (y+ - y-) / 2v and the offset (y+ + y-) / 2; a reading with a gain
+outside 0.9 to 1.1 or an offset beyond 15 mV is refused. The gain code is the one that
+brings the feedback capacitor, 44 units plus a quarter unit a code, nearest to the
+measured gain times its nominal value; the offset, scaled to that feedback capacitor, is
+divided by one step, 2 C_u (vtrim_p - vtrim_n) over the feedback capacitor with
+vtrim_p - vtrim_n = 24 mV, and rounded into -15 to 15. The tester writes both codes and
+reads the pair again, and the part passes when its gain lies within one gain step of unity
+and its offset within one offset step of zero. ``ulua.trim`` is the procedure, and its unit
+tests (``make test``) hold it to known answers, swapped-sign inputs and missing or garbled
+readings. The sign-off benches find the codes from one pair read at 27 C and 1.8 V on each
+corner's process and mismatch draw, and hold them at the corner's own supply and
+temperature.
 
 Start-up and reset
 ------------------
@@ -147,7 +253,9 @@ At the kit's 2 fF/um2 the MIM area is 0.026 mm2.
 The accumulator's cells are drawn. Their sizes come from the layouts in ``signoff run
 signoff/ulua_acc.toml`` (extracted layout); the delay blocks and the bias are not drawn
 yet. The array places its 568 units on a 7.36 by 5.90 um pitch inside one ring of dummy
-units, with each tap's units of one side about the centre and the two sides interleaved.
+units, with each tap's units of one side about the centre and the two sides interleaved;
+eight central columns hold only the summing nodes' units, so each summing node carries
+77 fF of the array's wiring (commit 7c0ea1d).
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +264,8 @@ units, with each tap's units of one side about the centre and the two sides inte
      - Size (um)
      - Area (um2)
    * - ulua_acc_array, taps, feedback and trims of both sides, dummy ring
-     - 241.7 x 163.2
-     - 39,443
+     - 256.4 x 174.1
+     - 44,650
    * - ulua_ota, two-stage Miller OTA with its 1.5 pF Miller capacitors
      - 120.0 x 84.0
      - 10,080
@@ -175,6 +283,12 @@ The OTA's input pair sits in the centre in four rows of ABBA pairs with a dummy 
 at each end, flanked by its Miller capacitors and mirrored second stage.
 
 The accumulator's loop in its transfer phase, on the four extracted cells with the next
-stage and every switch load of slot S2, has a phase margin of 86.4 (tt), 87.3 (ss_hot),
-96.0 (ss_cold) and 85.7 degrees (ff_cold) against 50 (acc_loop, ``signoff run
-signoff/ulua_acc.toml`` of commit 7925b6a, extracted layout).
+stage and every switch load of slot S2, has a phase margin of 87.1 (tt), 88.2 (ss_hot),
+98.0 (ss_cold) and 86.2 degrees (ff_cold) against 50 (acc_loop, ``signoff run
+signoff/ulua_acc.toml`` of commit 7c0ea1d, extracted layout).
+
+.. image:: layout_ulua_acc_array.png
+   :width: 80 %
+
+The array: top-plate straps on metal 4 run north to their buses, bottom plates drop
+through their own via2 to metal 2 buses on the south edge.

@@ -548,6 +548,63 @@ The plan's 220 CPU minutes remain out of reach by a factor of about 2, and so do
 (above), so the next saving must come from the extraction's merged fingers and a solver
 that holds on extracted netlists.
 
+The clean-clone ``.ci/run`` of commit 7c0ea1d, the first with every whole-circuit bench on
+the project's extraction (KLU, which held on it), took 638 CPU minutes (634.6 user and
+4.0 system) and 123 minutes on 8 cores, exit 0, with both configurations whole. It did not
+have the machine alone: the first runs of the error model's bench and of the 4 MS/s
+bench, two to six more simulations, shared it throughout, so up to 27 simulations ran on
+the 8 cores. Its benches' CPU:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 38
+
+   * - Bench
+     - CPU (min)
+     - c8d658f (min)
+     - note
+   * - trimmed
+     - 302
+     - 210
+     - the most crowded part of the run
+   * - offset
+     - 155
+     - 102
+     - the most crowded part of the run
+   * - settle
+     - 80
+     - 65
+     -
+   * - startup
+     - 46
+     - 35
+     -
+   * - tones_tt
+     - 18
+     - 14
+     -
+   * - power
+     - 13
+     - 10
+     -
+   * - seq_flow, the planted faults, the build, the unit tests and the drawn cells'
+       configuration
+     - about 24
+     - about 16
+     - seq_flow about 4
+   * - total (``times``)
+     - 638
+     - 452
+     -
+
+settle, startup, tones_tt and power grew by 23 to 31 %, as the speed deck's 29 % for
+the extraction's wire capacitance predicts; trimmed and offset grew by 44 and 52 %, most
+of the difference being the crowding, since their runs fell in the busiest hour. Alone on
+the machine the run should take near 580 CPU minutes, and with the error model's bench
+(about 9 CPU minutes a corner, and as much again for its planted fault) near 650. That is
+three times the plan's 220, and about 100 minutes on 8 cores against CI's 120; on 2 cores
+it would take about five hours.
+
 The run was not measured alone. On 8 cores it is expected near 100 minutes, close to CI's
 120, and on a machine with 2 cores it would take about five hours. No whole ``.ci/run`` of
 the last commit that changed a bench (cecaa7a) was made: its start-up reading was applied to the waveforms of
@@ -787,6 +844,96 @@ the bias's own estimates. The bias and the delay blocks' capacitors and switches
 drawn, so signoff reports every whole-circuit row as met on the schematic. With the
 extraction, ``signoff sim`` of settle at ss_cold read settle_acc 0.0146 %, settle_adb1
 0.0021 % and settle_adb2 0.0041 % (schematic 0.0128, 0.0009 and 0.0028 %).
+
+The error model
+---------------
+
+ulua/model.py gives the interpolator's output from the quantities that set it. A tap of
+C_i into the feedback capacitor C_f passes C_i / C_f times 1 / (1 + 1/(A beta)) of the
+accumulator's loop, times the share 1 - exp(-t beta omega_u) that it settles in its slot,
+times the gain of its source: 1 for the input taps, and for a delay block's taps
+1 / (1 + 1/A) times that block's own settled share. A flip-around delay's summing node is
+never reset, so its parasitic charge carries over from period to period and only 1/A of
+its loop's error stays at DC; the first cut gave the delay blocks the accumulator's
+1 / (1 + 1/(A beta)), and the planted fault, where ADB1's beta is 0.011, read -2.7 dB
+against the transistors' -0.07 dB. H(f) is the sum of the tap gains with the output
+hold, judged against the prototype with the same hold. Each unit capacitor gets its own
+mismatch draw, each OTA its offset, and the trim procedure of ulua/trim.py sets each
+draw's codes from the model's own swapped-sign reading; a draw that it rejects, or whose
+reading it refuses, fails. The noise of each slot is the accumulator's OTA, the kT/C of the
+summing node's reset charge and of every dumped tap, and each delay block's own kT/C and
+OTA noise carried through the taps that read it; the figure is the mean of the four
+slots, the power of the 2 MS/s sequence, which folds every OTA's band into 0 to 1 MHz.
+
+The bench model (benches/model.py and its decks model_caps.sp, model_loop.sp,
+model_noise.sp, model_mismatch.sp) takes every parameter from simulations at its corner:
+the array's tap, feedback and trim capacitances with their wiring from the simulated
+extraction, the delay blocks' capacitors through the ulua_adb cell sized as
+spice/ulua_core.spice instantiates it, each OTA's loop gain with its place's loads
+(Middlebrook, at the corner and at 27 C, 1.8 V for the trim), .noise of each OTA in its
+transfer configuration from 10 Hz to 10 GHz, four fixed seeds of sixteen OTA offset cells
+and 64 unit capacitors, and one 25 kHz half-period run of the whole circuit at mid-code
+trims for the transistors' gain. It draws 500 parts with a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - ``signoff sim signoff/ulua.toml model``, commit cc5f2f3
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - noise_uvrms (350)
+     - 294.5
+     - 327.7
+     - 261.7
+     - 273.1
+   * - yield_pct (95, judged at ss_hot)
+     - 99.6
+     - 100
+     - 99.4
+     - 99.4
+   * - model_gain_diff_db (+/-0.1)
+     - 0.0228
+     - 0.0260
+     - 0.0218
+     - 0.0338
+
+The noise has the least margin at ss_hot. The accumulator's beta reads 0.29 to 0.30, not
+the plan's 0.43, because the OTA's input capacitance counts at DC, so its OTA noise
+reaches the output with more gain, and integrating each delay block's output noise to
+10 GHz may count part of its sampling switches' noise twice. CMFB and bias noise are left
+out, one accumulator loop (its heaviest slot) serves every slot and code, and the loops at
+the test condition use the corner's process without mismatch. The unit spread reads
+0.10 % and the OTA offset sigma 0.82 to 0.84 mV. With the first delay block's capacitors
+entered a hundred times too small (tests/faults/adb1_caps_small.patch, one ``signoff
+sim`` at tt on a patched copy, before the delay-block gain above was corrected) the bench
+read 0.0226 pF for them and noise_uvrms 800, 840 when the corrected model is applied to
+that run's parameters; that run's yield and gain difference are not
+meaningful, since single-pole settling with ADB1's beta of 0.011 overstates the tracking
+taps' error that the transistors do not show.
+
+The sequencer through the stock flow
+-----------------------------------
+
+benches/seq_flow.sh runs the kit's stock OpenROAD flow (ORFS, sky130hd) on
+rtl/ulua_sequencer.sv with flow/ulua_sequencer/config.mk and constraint.sdc: a 64 MHz
+clock (15.625 ns, the 4 MS/s mode's), a fifth of the period of input and output delay,
+a buf_2 driving each input and 20 fF on each output, and a derate of 0.95 early and 1.05
+late. The flow repairs both Liberty corners together (CORNERS = slow fast, ss 100 C 1.60 V
+and ff -40 C 1.95 V, HOLD_SLACK_MARGIN 0.1 ns). Its final report gives only the worse of
+the two corners, so the script times the flow's final database, SDC and SPEF once with
+each Liberty alone, in OpenROAD, and reads the route violations from the detailed
+router's log, checked against its DRC report. The block is 74.8 by 74.8 um with 249 cells
+(46 flip-flops) and 49 % utilisation. ``signoff sim signoff/ulua.toml seq_flow`` read
+setup slack 10.296 ns (slow) and 11.675 ns (fast), hold slack 0.198 ns (slow) and
+0.127 ns (fast), and no route violation, in about 3.8 CPU minutes. The worst hold path is
+rst_n's removal check at the fast corner; the flow's own two-corner report gives it
+0.118 ns, 10 ps less than the one-corner session, because the reset net's pin
+capacitance there comes out at 0.078 pF against the fast Liberty's 0.084. Both corners
+use the platform's one parasitics set, and the GDS of the routed block was not checked
+for DRC (the closing notes warn of conb_1 against npc.2, and the block has one).
 
 A project path with capitals
 ----------------------------

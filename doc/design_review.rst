@@ -246,8 +246,10 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
        model reads from the simulated netlist, and a draw whose trim is rejected counts
        as a failed yield draw.
      - ``uncrossed_tap`` (h0 and h1 uncrossed) in signoff/ulua.toml: caught; the faults check of the clean-clone run of commit fa3f2b1 passed for it and for the removed non-overlap tick. The
-       delay-block capacitor fault comes with the model's noise row and is listed in
-       signoff/pending.
+       delay-block capacitor fault, ``adb1_caps_small`` against spec:noise, came with the
+       model (commit cc5f2f3): one ``signoff sim`` at tt on a patched copy read the
+       capacitors as 0.0226 pF and noise_uvrms 800 against 350. No whole run's faults check
+       has run it yet.
    * - DR17
      - With 4.32 um units a unit that needs its own via2 landing breaks capm.11 at a
        5.8 um pitch, and the straps add summing-node capacitance where settle_acc at
@@ -255,23 +257,24 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - blocks
      - A pitch of at least 6.12 um, or one tap's units under shared plates, and straps
        planned against the summing-node margin.
-     - Partly run. ``signoff run signoff/ulua_acc.toml`` of commit 7925b6a: DRC of
+     - ``signoff run signoff/ulua_acc.toml`` of commit 7c0ea1d, SIGNOFF PASS: DRC of
        ulua_acc_array is clean at a 7.36 by 5.90 um pitch, each unit with its own via2
-       landing. The drawn OTA adds 82 fF to each of its inputs and the array's wiring
-       149 fF (sum_p) and 176 fF (sum_n) to the summing nodes. ``signoff sim`` of settle
-       at ss_cold with the drawn OTA, CMFB and transmission gate extracted and the array's
-       schematic read settle_acc 0.012 % (schematic 0.0128 %). Settling on the extracted
-       array waits for the whole circuit on the extraction.
+       landing. Eight central columns hold only summing-node units, so the array's wiring
+       adds 77 fF (sum_p) and 76 fF (sum_n), against 149 and 176 fF in the first placement
+       of commit 7925b6a; the drawn OTA adds 82 fF to each of its inputs. ``signoff sim``
+       of settle at ss_cold with all four cells extracted read settle_acc 0.0146 %
+       (schematic 0.0128 %), and the whole-circuit rows of every corner run on the
+       extraction in the sign-off run (README).
    * - DR18
      - In kind analog a row fails at every corner while a cell of its bench has no
        layout, and the accumulator's loop needs transmission-gate loads and bias.
      - blocks
      - ulua_tg is drawn too, and acc_loop lists only drawn cells and builds its bias from
        kit devices in the deck, fed from a 10 uA source.
-     - ``signoff run signoff/ulua_acc.toml`` of commit 7925b6a, SIGNOFF PASS: acc_loop
+     - ``signoff run signoff/ulua_acc.toml`` of commits 7925b6a and 7c0ea1d, SIGNOFF PASS: acc_loop
        lists only the four drawn cells, and its bias is the macro's bias schematic of kit
-       devices fed from 10 uA. pm_acc_drawn reads 85.7 to 96.0 degrees on the
-       extraction.
+       devices fed from 10 uA. pm_acc_drawn reads 86.2 to 98.0 degrees on the
+       project's extraction (commit 7c0ea1d), with no shunt on any node.
    * - DR19
      - The schematic holds the CMFB's capacitors as single MIMs of 13.99 and 9.85 um, and
        LVS merges parallel capacitors only when their sizes are equal.

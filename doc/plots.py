@@ -7,16 +7,18 @@ import numpy as np
 from ulua import prototype
 
 ROOT = Path(__file__).resolve().parent.parent
-TONES_LOG = ROOT / "build" / "signoff" / "ulua" / "spec" / "tones_tt" / "tt" / "command.log"
+SPEC = ROOT / "build" / "signoff" / "ulua" / "spec"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
-def measured_match(path):
-    """tones_tt's three figures from a sign-off run's log, as {frequency: dB}."""
+def measured(path, prefix):
+    """The 5, 25 and 50 kHz figures PREFIX_5k_db ... from one run's log, as {frequency: dB}."""
     if not path.exists():
-        raise SystemExit(f"{path}: no tones_tt run to plot; run make signoff first")
+        raise SystemExit(f"{path}: no run to plot; run make signoff first")
     text = path.read_text()
     match = {}
-    for frequency, name in ((5e3, "match_5k_db"), (25e3, "match_25k_db"), (50e3, "match_50k_db")):
+    for frequency in (5e3, 25e3, 50e3):
+        name = f"{prefix}_{frequency / 1e3:g}k_db"
         found = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if not found:
             raise SystemExit(f"{path}: no {name}")
@@ -24,7 +26,7 @@ def measured_match(path):
     return match
 
 
-def main(tones_log=TONES_LOG):
+def main(spec=SPEC):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -41,16 +43,25 @@ def main(tones_log=TONES_LOG):
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "prototype_response.png", dpi=90)
 
-    match = measured_match(Path(tones_log))
+    spec = Path(spec)
     passband = np.linspace(1, 60e3, 601)
-    figure, axes = pyplot.subplots(figsize=(6, 3.2))
-    axes.plot(passband / 1e3, prototype.normalised_gain_db(passband), label="prototype")
+    figure, axes = pyplot.subplots(figsize=(6, 3.4))
+    axes.plot(passband / 1e3, prototype.normalised_gain_db(passband), color="black", label="prototype")
+    match = measured(spec / "tones_tt" / "tt" / "command.log", "match")
     tones = np.array(sorted(match))
     axes.plot(tones / 1e3, prototype.normalised_gain_db(tones) + np.array([match[f] for f in tones]),
-              "o", label="schematic, tt, mid-code trims")
+              "o", fillstyle="none", label="tt, mid-code trims")
+    for corner in CORNERS:
+        runs = sorted(spec.glob(f"trimmed/{corner}_sample_*/command.log"))
+        if not runs:
+            raise SystemExit(f"{spec}: no trimmed run at {corner}")
+        for n, run in enumerate(runs):
+            shape = measured(run, "shape")
+            axes.plot(tones / 1e3, prototype.normalised_gain_db(tones) + np.array([shape[f] for f in tones]),
+                      ".", color=f"C{CORNERS.index(corner) + 1}", label=f"{corner}, trimmed" if n == 0 else None)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("gain (dB)")
-    axes.legend(loc="lower left")
+    axes.legend(loc="lower left", fontsize="small")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "passband_tt.png", dpi=90)
 

@@ -41,56 +41,75 @@ switched-capacitor CMFB, serves both delay blocks and the accumulator.
 
 ## Results
 
-Figures from the schematic netlists (xschem leaf cells, hand-written levels with estimated
-wire loads), from one ``signoff run signoff/ulua.toml`` of commit c8d658f (``.ci/run`` on
-a clean clone) unless the row says otherwise. tt is 1.80 V and 27 C, ss_hot 1.62 V and
-125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and -40 C. Trimmed rows give both mismatch
-samples of each corner. signoff/pending lists what is not met or not built.
+Figures from one ``signoff run signoff/ulua.toml`` of commit 7c0ea1d (``.ci/run`` on a
+clean clone) unless the row says otherwise. Every whole-circuit bench simulates the drawn
+accumulator cells (OTA, CMFB, array, transmission gate) from the project's extraction and
+the rest from the schematics, with estimated wire loads where no layout draws the wire:
+the delay blocks' capacitors and switches, the bias and the sequencer's drivers
+(extracted layout and schematic, which signoff reports as met on the schematic). tt is
+1.80 V and 27 C, ss_hot 1.62 V and 125 C, ss_cold 1.62 V and -40 C, ff_cold 1.98 V and
+-40 C. Trimmed rows give both mismatch samples of each corner. signoff/pending lists what
+is not met or not built.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.034, -0.020, -0.022 | | | |
-| settle_acc (%) | 0.1 | 0.0061 | 0.0087 | 0.0128 | 0.0323 |
-| settle_adb1, settle_adb2 (%) | 0.1 | 0.0022, 0.0080 | 0.0029, 0.0078 | 0.0009, 0.0028 | 0.0136, 0.0108 |
-| pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 74.5, 91.0, 85.7, 90.2 | 72.3, 90.2, 84.7, 94.3 | 73.6, 92.1, 87.5, 92.0 | 75.4, 91.1, 85.8, 85.9 |
+| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.070, -0.067, -0.067 | | | |
+| settle_acc (%) | 0.1 | 0.0095 | 0.0109 | 0.0146 | 0.0208 |
+| settle_adb1, settle_adb2 (%) | 0.1 | 0.0033, 0.0049 | 0.0026, 0.0066 | 0.0021, 0.0041 | 0.0126, 0.0045 |
+| pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 73.9, 90.4, 84.7, 91.9 | 71.7, 89.6, 83.8, 95.5 | 72.7, 91.4, 86.3, 92.9 | 74.7, 90.4, 84.8, 87.8 |
 | OTA DC gain (dB, for the record) | | 64.6 | 63.6 | 65.1 | 64.8 |
-| startup (us after the ramp) | 50 | 6.5 | 7.0 | 8.5 | 6.5 |
-| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.2493 | 0.2494 | 0.2493 | 0.2491 |
-| shape_5k after trim (dB) | +/-0.25 | 0.010, -0.016 | -0.019, -0.018 | -0.062, -0.010 | 0.032, -0.022 |
-| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, -0.031 | -0.028, 0.013 | -0.024, 0.019 | 0.010, -0.042 |
-| shape_50k after trim (dB) | +/-0.25 | 0.024, -0.018 | -0.022, 0.019 | -0.024, 0.018 | 0.017, -0.026 |
-| image_475k (dBc) | -30 | -50.2, -50.3 | -50.3, -50.3 | -49.9, -50.0 | -50.3, -50.2 |
-| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -82.5, -83.7 | -80.4, -77.0 | -82.0, -82.6 | -76.2, -77.6 |
-| thd_25k, converged (dBc, ``make thd``, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
-| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.89 to 0.73 (before trim -6.18 to 3.60) | | |
-| ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.80 | 0.79 | 0.83 | 0.82 |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.073, 1.040, 0.033 | | | |
+| startup (us after the ramp) | 50 | 6.5 | 7.5 | 9.0 | 6.5 |
+| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.2481 | 0.2481 | 0.2483 | 0.2476 |
+| shape_5k after trim (dB) | +/-0.25 | 0.020, -0.004 | -0.058, -0.086 | -0.053, -0.004 | 0.007, 0.003 |
+| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, 0.013 | -0.028, 0.017 | -0.022, 0.024 | -0.003, -0.004 |
+| shape_50k after trim (dB) | +/-0.25 | 0.025, 0.022 | -0.023, 0.017 | -0.023, 0.025 | 0.008, 0.006 |
+| image_475k (dBc) | -30 | -52.2, -52.4 | -52.1, -52.2 | -52.1, -52.1 | -52.4, -52.4 |
+| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -80.1, -78.8 | -77.2, -75.4 | -81.7, -79.0 | -77.5, -79.2 |
+| thd_25k, converged (dBc, ``make thd`` of commit 76278ab, schematic cells, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
+| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.83 to 1.12 (before trim -5.62 to 5.52) | | |
+| ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.74 | 0.72 | 0.77 | 0.77 |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer | 1.8 | 1.077, 1.044, 0.034 | | | |
+| noise_uvrms (model, estimate from .noise plus kT/C; ``signoff sim`` of commit cc5f2f3) | 350 | 294.5 | 327.7 | 261.7 | 273.1 |
+| yield_pct (model, 500 draws; judged at ss_hot; ``signoff sim`` of commit cc5f2f3) | 95 | 99.6 | 100 | 99.4 | 99.4 |
+| model_gain_diff_db (model less transistors at 25 kHz; ``signoff sim`` of commit cc5f2f3) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
 | seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
+| seq_flow: setup and hold slack at the slow and fast Liberty, 5 % derate, routed (ns) | 0 | setup 10.296 (slow), 11.675 (fast); hold 0.198 (slow), 0.127 (fast) | | | |
+| seq_flow: detailed-route violations | 0 | 0 | | | |
 
-The THD of the sign-off run is a screening value. On the same deck its step control reads
-THD 4.6 dB better than the converged setting, more than the 2 dB allowed to a screening
-figure, so the converged figures from ``make thd`` of commit 76278ab (schematic, trimmed,
-no mismatch, gain error 0.007 to 0.016 dB) stand beside it.
+Against the schematic cells (commit c8d658f) the extraction lowers the untrimmed gain by
+about 0.04 dB (match_25k -0.067 against -0.020 dB), which the trim takes out, and
+lengthens settling a little (settle_acc at ss_cold 0.0146 against 0.0128 %). The THD of
+the sign-off run is a screening value. On the same deck its step control reads THD 4.6 dB
+better than the converged setting, more than the 2 dB allowed to a screening figure, so
+the converged figures from ``make thd`` of commit 76278ab (schematic cells, trimmed, no
+mismatch, gain error 0.007 to 0.016 dB) stand beside it; ``make thd`` was not rerun on the
+extraction. The planted faults were caught: the uncrossed tap moved match_25k to
+0.315 dB, and the sequencer without its non-overlap tick failed seq_bench (16).
 
-The whole ``.ci/run`` of commit c8d658f, with both configurations, took 452 CPU minutes
-(user and system) and 75 minutes on 8 cores, against the plan's 220 CPU minutes and
-60 minutes. That budget is not met; the reason and each bench's share are in
+The whole ``.ci/run`` of commit 7c0ea1d, with both configurations, took 638 CPU minutes
+(user and system) and 123 minutes on 8 cores, with the error model's and the stretch
+mode's first runs sharing the machine; commit c8d658f, on the schematic cells and alone on
+the machine, took 452 CPU minutes and 75 minutes. The plan's budget of 220 CPU minutes
+and 60 minutes is not met; the reason and each bench's share are in
 doc/design_notes.rst, and the row stands in signoff/pending.
 
 ## Drawn cells
 
 The output accumulator's OTA, CMFB, capacitor array and transmission gate are drawn in
-Magic from the kit's device generators; the delay blocks and the bias are not drawn yet.
-``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and Magic) and LVS on the four,
-reads their areas from the layouts, catches a via dropped from the array, and reads the
-accumulator's loop on the extracted cells with their real switch and next-stage loads:
-pm_acc_drawn 86.4 (tt), 87.3 (ss_hot), 96.0 (ss_cold) and 85.7 degrees (ff_cold) against
-50. The whole-circuit rows above still run on the schematic cells (doc/design_notes.rst,
-"Drawn cells").
+Magic from the kit's device generators; the delay blocks' capacitors and switches and the
+bias are not drawn yet. ``signoff run signoff/ulua_acc.toml`` passes DRC (KLayout and
+Magic) and LVS on the four, reads their areas from the layouts, catches a via dropped
+from the array, and reads the accumulator's loop on the extracted cells with their real
+switch and next-stage loads: pm_acc_drawn 87.1 (tt), 88.2 (ss_hot), 98.0 (ss_cold) and
+86.2 degrees (ff_cold) against 50 (SIGNOFF PASS, commit 7c0ea1d). Every whole-circuit
+bench simulates the four drawn cells from the project's extraction: Magic's netlist with
+each device's parallel fingers merged into one, as the schematic writes it, the dummy
+plates removed exactly and the small wire capacitances left out (layout/pex.py, ``make
+pex``; doc/design_notes.rst, "The project's extraction").
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| ulua_acc_array | 241.7 x 163.2 | 39,443 |
+| ulua_acc_array | 256.4 x 174.1 | 44,650 |
 | ulua_ota | 120.0 x 84.0 | 10,080 |
 | ulua_cmfb | 34.70 x 25.84 | 897 |
 | ulua_tg | 1.29 x 8.735 | 11.3 |
@@ -98,8 +117,8 @@ pm_acc_drawn 86.4 (tt), 87.3 (ss_hot), 96.0 (ss_cold) and 85.7 degrees (ff_cold)
 ## Using it
 
 The project needs the sign-off command `signoff`, installed on the machines where it is
-built, together with ngspice 45, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit in
-`$PDK_ROOT`. Python needs numpy and scipy, and matplotlib and pytest for the plots and
+built, together with ngspice 45, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. Python needs numpy and scipy, and matplotlib and pytest for the plots and
 tests. Every make target that runs Python first installs the package with those extras
 (`python3 -m pip install -e ".[plot,test]"`), so nothing has to be installed by hand.
 The clone's path must contain no capital letters, because ngspice lowercases the path of
@@ -126,15 +145,19 @@ in `signoff/pending` with its reason. `make crossings` runs each block's shortes
 the crossings of the supply, temperature and process ranges that the sign-off corners
 leave out, and `make thd` runs the trimmed 25 kHz tone of every corner, without mismatch,
 with converged step control. Both run outside CI; their results are in doc/design_notes.rst.
-The Makefile lists the other views (netlists, sequencer, single benches, the timed speed
-run).
+`make seq-flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS at
+`$FLOW_HOME`, sky130hd, 64 MHz, slow and fast Liberty, 5 % derate), as the seq_flow bench
+does, and copies the picture of the routed block to doc/seq_flow.png. The Makefile lists
+the other views (netlists, layouts, the extraction, sequencer, single benches, the timed
+speed run).
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells: ulua_ota, ulua_cmfb, ulua_bias, ulua_tg, ulua_acc_array |
-| layout/ | Magic scripts of the drawn cells (`make layout`), and the script that renders doc/layout_*.png (`make layout-plots`) |
+| layout/ | Magic scripts of the drawn cells (`make layout`), the array's placement program and its generated tables (`make array-plan`), the project's extraction (`make pex`), and the script that renders doc/layout_*.png (`make layout-plots`) |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | spice/ | hand-written levels: ulua_adb_amp, ulua_adb, ulua_accumulator, ulua_core, ulua_interp |
 | rtl/, tb/seq/, synth/ | the sequencer, its self-checking bench and its synthesis to sky130_fd_sc_hd |
 | benches/ | ngspice decks and command benches, one for each bench of the specification's rows |
