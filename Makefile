@@ -9,7 +9,7 @@ CORNER := tt
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists seq seq-flow layout pex array-plan python test signoff sim demo speed crossings thd plots layout-plots clean
+.PHONY: all netlists seq seq-flow layout pex array-plan python test signoff sim demo speed fast crossings thd plots layout-plots clean
 
 all: netlists seq layout pex
 
@@ -93,6 +93,10 @@ speed: all python
 	  signoff sim benches/speed.toml speed --corner $$corner > /dev/null; \
 	  grep -H 'Total analysis time' build/signoff/ulua_speed.sim.speed/spec/speed/$$corner/run.log; \
 	done
+
+# the 4 MS/s stretch mode at typical, outside CI
+fast: all python
+	signoff sim benches/fast.toml fast --corner tt
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 crossings: all python

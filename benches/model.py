@@ -311,6 +311,16 @@ def transistor_gain_db():
     return measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, model.GAIN_FREQUENCY)
 
 
+def write_draws(judgements):
+    """Each draw's trim and its shape after trim, for the datasheet's histogram."""
+    lines = ["draw accepted passed gain_code offset_code shape_5k_db shape_25k_db shape_50k_db"]
+    for n, j in enumerate(judgements):
+        shape = j.shape_db or (math.nan,) * 3
+        lines.append(f"{n} {int(j.accepted)} {int(j.passed)} {j.gain_code} {j.offset_code} "
+                     + " ".join(f"{value:.5f}" for value in shape))
+    (folder() / "yield_draws.txt").write_text("\n".join(lines) + "\n")
+
+
 def main():
     transistors, table = wholechip.in_parallel(transistor_gain_db, block_parameters)
     path = folder() / "model_parameters.json"
@@ -321,6 +331,7 @@ def main():
         model_gain = model.gain_db(model.GAIN_FREQUENCY, gains)
         variance = model.noise_by_slot(parameters)
         judgements = model.yield_draws(parameters, DRAWS, DRAW_SEED, V_DC)
+        write_draws(judgements)
         passed = [j for j in judgements if j.accepted]
         print(f"adb1_pf = {parameters.adb1_capacitance * 1e12:.4f}")
         print(f"offset_sigma_mv = {parameters.offset_sigma * 1e3:.4f}")

@@ -265,24 +265,27 @@ def window_mean(samples, start, stop, least=4):
 # each window holds the four samples that the FIR makes from one level alone
 PAIR_PLUS = (6.5e-6, 8.1e-6)
 PAIR_MINUS = (12.5e-6, 14.1e-6)
-PAIR_STOP = "14.2u"
+PAIR_STOP = 14.2e-6
 
 
-def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None):
-    x_source = f"vx x 0 pwl(0 {v_dc} 7.5u {v_dc} 7.51u {-v_dc})"
-    folder = run(name, chip(x_source, PAIR_STOP, trim_pins(gain_pins, offset_pins), clock="digital"),
-                 temp=temp, vdd=vdd, outputs=("held.dat",))
+def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None, tick=31.25e-9):
+    # the swap, the windows and the stop scale with the clock from release
+    at = lambda time: time + (time - RELEASE) * (tick / 31.25e-9 - 1)
+    x_source = f"vx x 0 pwl(0 {v_dc} {at(7.5e-6) * 1e6:.6g}u {v_dc} {at(7.51e-6) * 1e6:.6g}u {-v_dc})"
+    body = chip(x_source, f"{at(PAIR_STOP) * 1e6:.6g}u", trim_pins(gain_pins, offset_pins), tick=tick,
+                clock="digital")
+    folder = run(name, body, temp=temp, vdd=vdd, outputs=("held.dat",))
     samples = held(folder, "held.dat")
-    return window_mean(samples, *PAIR_PLUS), window_mean(samples, *PAIR_MINUS)
+    return window_mean(samples, *map(at, PAIR_PLUS)), window_mean(samples, *map(at, PAIR_MINUS))
 
 
-def trim_at_test(v_dc, test_temp=27, test_vdd=1.8):
+def trim_at_test(v_dc, test_temp=27, test_vdd=1.8, tick=31.25e-9):
     """Gain and offset codes from one pair read at the test conditions on this corner's process
     and mismatch, as the production procedure sets them. The procedure's second reading, which
     accepts or rejects a part, is left to its unit tests, so each bench spends one pair."""
     gain_pins, offset_pins = trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0)
     reading = trim.check_reading(trim.read_pair(
-        measure_pair("pair", v_dc, gain_pins, offset_pins, temp=test_temp, vdd=test_vdd), v_dc))
+        measure_pair("pair", v_dc, gain_pins, offset_pins, temp=test_temp, vdd=test_vdd, tick=tick), v_dc))
     print(f"test_gain = {reading.gain:.5f}")
     print(f"test_offset_mv = {reading.offset * 1e3:.3f}")
     gain_code = trim.gain_code_for(reading)

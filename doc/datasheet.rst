@@ -10,6 +10,24 @@ layout. The whole-circuit figures simulate the drawn accumulator cells (OTA, CMF
 capacitor array, transmission gate) from their extracted layouts and every other block
 from its schematic; the noise, yield and model-agreement figures come from the model.
 
+Block diagram
+-------------
+
+::
+
+   in_p/in_n --+------------------------- taps h0 h1 h2 ---------+
+               |                                                 |
+               +- ADB1 (z^-3) --+-------- taps h3 .. h8 ---------+-- accumulator -- out_p/out_n
+                                |                                |   (48-unit feedback,
+                                +- ADB2 (z^-6) -- taps h9 .. h11 +    gain and offset trims)
+   clk, rst_n -- sequencer -- every switch phase, dac_load, out_valid
+   iref ------- bias -- OTA bias, vcm, vcmi, offset-trim references
+
+Each input branch samples the held input once an input period, at one common instant.
+The two active delay blocks (ADB1, ADB2) are flip-around delays whose gain is unity
+whatever their capacitor ratio; the accumulator, shared by the four polyphase filters,
+sums the taps' charge in each output slot.
+
 Prototype
 ---------
 
@@ -85,7 +103,8 @@ lists every row that is not met or not built.
      - -0.83 to 1.12 mV (before trim -5.62 to 5.52 mV)
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
-     - 1.077, 1.044 and 0.034 mW
+     - 1.077, 1.044 and 0.034 mW; the sequencer as kit transistors slipped one tick in
+       that run (signoff/pending)
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -206,6 +225,39 @@ readings. The sign-off benches find the codes from one pair read at 27 C and 1.8
 corner's process and mismatch draw, and hold them at the corner's own supply and
 temperature.
 
+.. image:: yield_ss_hot.png
+
+The model's 500 draws at ss_hot (``signoff sim signoff/ulua.toml model`` at ss_hot with
+the bench as committed in the datasheet's commit): each draw trimmed by the trim
+procedure, then judged at the corner. The spread is a few millidecibels, because the
+units' spread reads 0.10 % and every draw of the corner takes the same gain code; the
+transistors' trimmed gain errors above spread wider, over -0.028 to 0.024 dB, because
+each corner's process lands its gain at another point between two codes.
+
+The 4 MS/s mode
+---------------
+
+With a 64 MHz clock (4 MS/s out, 1 MS/s in) the whole circuit at tt, trimmed at the fast
+rate, read (``make fast``, outside CI, extracted accumulator cells; stretch rows, which
+gate nothing): shape 0.013 (5 kHz), 0.014 (25 kHz) and 0.024 dB (50 kHz) against
++/-0.25, gain error 0.014 dB against +/-0.2, the 975 kHz image at -56.2 dBc against -30,
+THD -77.2 dBc (screening value) against -60, and worst settling 0.045 % (ADB2; ADB1
+0.007 %, accumulator 0.021 %) against 0.1 %. The mode's power was not measured: the
+synthesised sequencer as kit transistors slips ticks at 64 MHz, so the bench stops on its
+power reading; the analog supply's share in a 25 kHz run with the sequencer simulated from
+its RTL read 1.049 mW.
+
+Sequencer
+---------
+
+.. image:: seq_flow.png
+   :width: 50 %
+
+The sequencer through the kit's stock OpenROAD flow (seq_flow): 74.8 by 74.8 um, 249
+cells, at 64 MHz with a 5 % derate, setup slack 10.296 ns (slow Liberty) and 11.675 ns
+(fast), hold slack 0.198 and 0.127 ns, no route violation (``signoff run`` of commit
+7c0ea1d).
+
 Start-up and reset
 ------------------
 
@@ -275,6 +327,40 @@ eight central columns hold only the summing nodes' units, so each summing node c
    * - ulua_tg, transmission gate
      - 1.29 x 8.735
      - 11.3
+
+The macro's area, estimated from the drawn cells and the sizes of what is not drawn yet:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 16 26
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - Accumulator: array, OTA and CMFB
+     - 55,627
+     - drawn (extracted layout)
+   * - The delay blocks' two OTAs and CMFBs, the same cells
+     - 21,954
+     - drawn
+   * - The delay blocks' capacitors (10.0 pF), their added Miller capacitors (2.4 pF) and
+       the bias decoupling (4.0 pF): 8,200 um2 of MIM at 2 fF/um2, half as much again for
+       plate surround and spacing
+     - 12,300
+     - estimate
+   * - 308 transmission gates (11.3 um2 each, twice that with their wiring) and 80 kit
+       inverters
+     - 7,300
+     - estimate
+   * - Bias devices and resistors
+     - 3,000
+     - estimate
+   * - Sequencer, routed by the stock flow (74.8 x 74.8 um)
+     - 5,594
+     - routed block (seq_flow)
+   * - Sum, and a quarter more for the wiring between blocks and the pins
+     - 105,800; about 0.13 mm2
+     - estimate
 
 .. image:: layout_ulua_ota.png
    :width: 60 %

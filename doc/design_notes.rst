@@ -935,6 +935,34 @@ capacitance there comes out at 0.078 pF against the fast Liberty's 0.084. Both c
 use the platform's one parasitics set, and the GDS of the routed block was not checked
 for DRC (the closing notes warn of conb_1 against npc.2, and the block has one).
 
+The 4 MS/s mode
+---------------
+
+benches/fast.py runs the whole circuit at tt with a 64 MHz clock (``make fast``, its own
+configuration benches/fast.toml, outside CI). Release stays at 1.5 us, because the supply
+and bias set it, and 32 ticks at 64 MHz still meet the 16-tick minimum; every time after
+it is halved (tone start 2.0 us, windows from 5.0 us, the trim pair's swap at 4.5 us).
+THD still needs a whole 25 kHz period of 40 us, so each long window is built from 10 us
+pieces, ten input periods after which the sequencer's pattern repeats, each its own run on
+the tone advanced to its place: four pulse-clock pieces for 25 kHz and two digital-clock
+pieces for the 5 and 50 kHz pair. Settling uses the settle bench's method at 15.625 ns
+against a 62.5 ns reference. One ``signoff sim benches/fast.toml fast --corner tt`` of
+the bench as committed took 5,657 CPU s (no run over 15 CPU minutes), and read the trim
+codes 14 and 0, shape 0.0129, 0.0135 and 0.0240 dB at 5, 25 and 50 kHz, gain error
+0.0135 dB, the 975 kHz image -56.15 dBc (the ideal prototype gives -63.0; the 7 dB was not
+analysed), THD -77.22 dBc at the screening setting, and worst settling 0.0448 % (ADB2;
+ADB1 0.0070, accumulator 0.0209 %). The bench stops without a power figure, so signoff
+prints the stretch rows as not measured: in the power deck with the sequencer as kit
+transistors, out_valid fell early at 2.485 and 2.641 us and one tick late after that.
+
+That slip is not only the fast mode's. In the power run of the clean-clone run of commit
+7c0ea1d at 32 MHz, out_valid rose 16, 17, 16 and 15 ticks apart, and in an earlier power
+run 17, 21, 15 and 17; power.py's check of four falls in its window passed, so the power
+row's 1.077 mW comes from a sequencer that slips ticks (signoff/pending). The co-simulated
+RTL of every other bench keeps its schedule. The synthesised netlist has 46 flip-flops with
+asynchronous reset, with clk and rst_n driven straight from the bench; the cause was not
+analysed.
+
 A project path with capitals
 ----------------------------
 

@@ -26,7 +26,33 @@ def measured(path, prefix):
     return match
 
 
-def main(spec=SPEC):
+def yield_histogram(path):
+    """The model's 500 draws at ss_hot: trimmed 25 kHz gain error and worst shape of each."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    if not path.exists():
+        raise SystemExit(f"{path}: no model run at ss_hot to plot; run make signoff first")
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    accepted = [row for row in rows if row[1] == "1"]
+    if not accepted:
+        raise SystemExit(f"{path}: no accepted draw")
+    gain_err = np.array([float(row[6]) for row in accepted])
+    shape = np.array([max((float(value) for value in row[5:8]), key=abs) for row in accepted])
+    figure, axes = pyplot.subplots(figsize=(6, 3.2))
+    low, high = min(shape.min(), gain_err.min()), max(shape.max(), gain_err.max())
+    bins = np.linspace(low - 0.1 * (high - low), high + 0.1 * (high - low), 41)
+    axes.hist(shape, bins=bins, alpha=0.6, label="worst of the 5, 25 and 50 kHz shapes")
+    axes.hist(gain_err, bins=bins, alpha=0.6, label="25 kHz gain error")
+    axes.set_xlabel(f"dB after trim ({len(accepted)} of {len(rows)} draws accepted)")
+    axes.set_ylabel("draws")
+    axes.legend(loc="upper left", fontsize="small")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "yield_ss_hot.png", dpi=90)
+
+
+def main(spec=SPEC, model_spec=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -64,6 +90,8 @@ def main(spec=SPEC):
     axes.legend(loc="lower left", fontsize="small")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "passband_tt.png", dpi=90)
+
+    yield_histogram(Path(model_spec or spec) / "model" / "ss_hot" / "yield_draws.txt")
 
 
 if __name__ == "__main__":
