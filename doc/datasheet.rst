@@ -228,7 +228,7 @@ temperature.
 .. image:: yield_ss_hot.png
 
 The model's 500 draws at ss_hot (``signoff sim signoff/ulua.toml model`` at ss_hot with
-the bench as committed in the datasheet's commit): each draw trimmed by the trim
+the bench of commit 0fc3c40): each draw trimmed by the trim
 procedure, then judged at the corner. The spread is a few millidecibels, because the
 units' spread reads 0.10 % and every draw of the corner takes the same gain code; the
 transistors' trimmed gain errors above spread wider, over -0.028 to 0.024 dB, because
@@ -238,8 +238,8 @@ The 4 MS/s mode
 ---------------
 
 With a 64 MHz clock (4 MS/s out, 1 MS/s in) the whole circuit at tt, trimmed at the fast
-rate, read (``make fast``, outside CI, extracted accumulator cells; stretch rows, which
-gate nothing): shape 0.013 (5 kHz), 0.014 (25 kHz) and 0.024 dB (50 kHz) against
+rate, read (``make fast`` with the bench of commit 0fc3c40, outside CI, extracted accumulator
+cells; stretch rows, which gate nothing): shape 0.013 (5 kHz), 0.014 (25 kHz) and 0.024 dB (50 kHz) against
 +/-0.25, gain error 0.014 dB against +/-0.2, the 975 kHz image at -56.2 dBc against -30,
 THD -77.2 dBc (screening value) against -60, and worst settling 0.045 % (ADB2; ADB1
 0.007 %, accumulator 0.021 %) against 0.1 %. The mode's power was not measured: the

@@ -947,7 +947,7 @@ pieces, ten input periods after which the sequencer's pattern repeats, each its 
 the tone advanced to its place: four pulse-clock pieces for 25 kHz and two digital-clock
 pieces for the 5 and 50 kHz pair. Settling uses the settle bench's method at 15.625 ns
 against a 62.5 ns reference. One ``signoff sim benches/fast.toml fast --corner tt`` of
-the bench as committed took 5,657 CPU s (no run over 15 CPU minutes), and read the trim
+the bench of commit 0fc3c40 took 5,657 CPU s (no run over 15 CPU minutes), and read the trim
 codes 14 and 0, shape 0.0129, 0.0135 and 0.0240 dB at 5, 25 and 50 kHz, gain error
 0.0135 dB, the 975 kHz image -56.15 dBc (the ideal prototype gives -63.0; the 7 dB was not
 analysed), THD -77.22 dBc at the screening setting, and worst settling 0.0448 % (ADB2;
