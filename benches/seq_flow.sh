@@ -83,7 +83,7 @@ listed=$(grep -c 'violation type:' "$drc_report" || true)
 [ "$listed" -eq "$violations" ] || fail "$route_log counts $violations violations, $drc_report lists $listed"
 
 # picture of the routed block
-klayout -zz -r "$root/flow/ulua_sequencer/render.py" \
+klayout -zz -r "$root/layout/render.py" -rd layers=routing -rd size=640 \
     -rd gds="$results/6_final.gds" -rd png="$work/seq_flow.png" > "$work/render.log" 2>&1 \
     || fail "the render stopped, see $work/render.log"
 
