@@ -147,11 +147,15 @@ def _field(table, key, where):
     return table[key]
 
 
-def _numbers(table, key, where, length):
+def _list(table, key, where, length, read, what):
     values = _field(table, key, where)
     if not isinstance(values, list) or len(values) != length:
-        raise ModelError(f"{where}.{key}: {length} numbers are needed")
-    return tuple(_number(value, f"{where}.{key}[{i}]") for i, value in enumerate(values))
+        raise ModelError(f"{where}.{key}: {length} {what} are needed")
+    return tuple(read(value, f"{where}.{key}[{i}]") for i, value in enumerate(values))
+
+
+def _numbers(table, key, where, length):
+    return _list(table, key, where, length, _number, "numbers")
 
 
 def _unit_areas(group, where):
@@ -161,10 +165,7 @@ def _unit_areas(group, where):
 
 
 def _units(table, key, where, length):
-    groups = _field(table, key, where)
-    if not isinstance(groups, list) or len(groups) != length:
-        raise ModelError(f"{where}.{key}: {length} lists of unit areas are needed")
-    return tuple(_unit_areas(group, f"{where}.{key}[{i}]") for i, group in enumerate(groups))
+    return _list(table, key, where, length, _unit_areas, "lists of unit areas")
 
 
 def _side(table, where):
