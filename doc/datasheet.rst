@@ -104,7 +104,8 @@ lists every row that is not met or not built.
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
      - 1.077, 1.044 and 0.034 mW; the sequencer as kit transistors slipped one tick in
-       that run (signoff/pending)
+       that run at the screening step control, and a rerun at reltol 1e-4 and 0.5 ns steps
+       kept its schedule and read 0.16 % less (design notes)
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -243,8 +244,8 @@ cells; stretch rows, which gate nothing): shape 0.013 (5 kHz), 0.014 (25 kHz) an
 +/-0.25, gain error 0.014 dB against +/-0.2, the 975 kHz image at -56.2 dBc against -30,
 THD -77.2 dBc (screening value) against -60, and worst settling 0.045 % (ADB2; ADB1
 0.007 %, accumulator 0.021 %) against 0.1 %. The mode's power was not measured: the
-synthesised sequencer as kit transistors slips ticks at 64 MHz, so the bench stops on its
-power reading; the analog supply's share in a 25 kHz run with the sequencer simulated from
+synthesised sequencer as kit transistors slipped ticks at 64 MHz at the screening step
+control, so the bench stops on its power reading; the analog supply's share in a 25 kHz run with the sequencer simulated from
 its RTL read 1.049 mW.
 
 Sequencer

@@ -910,7 +910,10 @@ the test condition use the corner's process without mismatch. The unit spread re
 entered a hundred times too small (tests/faults/adb1_caps_small.patch, one ``signoff
 sim`` at tt on a patched copy, before the delay-block gain above was corrected) the bench
 read 0.0226 pF for them and noise_uvrms 800, 840 when the corrected model is applied to
-that run's parameters; that run's yield and gain difference are not
+that run's parameters. The faults check (``signoff run signoff/ulua.toml --only
+faults`` on a clean clone of commit e85ba47, stopped once the fault's own runs had ended)
+read 658.9 (ss_cold) to 1189.9 uVrms (ff_cold) with the patch, so the row catches it. The
+first run's yield and gain difference are not
 meaningful, since single-pole settling with ADB1's beta of 0.011 overstates the tracking
 taps' error that the transistors do not show.
 
@@ -959,9 +962,13 @@ That slip is not only the fast mode's. In the power run of the clean-clone run o
 7c0ea1d at 32 MHz, out_valid rose 16, 17, 16 and 15 ticks apart, and in an earlier power
 run 17, 21, 15 and 17; power.py's check of four falls in its window passed, so the power
 row's 1.077 mW comes from a sequencer that slips ticks (signoff/pending). The co-simulated
-RTL of every other bench keeps its schedule. The synthesised netlist has 46 flip-flops with
-asynchronous reset, with clk and rst_n driven straight from the bench; the cause was not
-analysed.
+RTL of every other bench keeps its schedule. The same deck of that run (power at tt),
+rerun with reltol 1e-4 and steps of at most 0.5 ns in place of 1e-3 and 8 ns, kept
+out_valid at 16 ticks throughout, and its supply power over 2.5 to 4.5 us read 1.0761 mW
+against 1.0778 mW at the screening setting. The slip is therefore the screening step
+control's, in the sequencer's flip-flops, and not the logic's; the tighter run took about
+33 CPU minutes against 9. The power bench does not yet check the schedule, and the fast
+bench's power run was not repeated at the tighter setting.
 
 A project path with capitals
 ----------------------------

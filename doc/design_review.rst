@@ -247,9 +247,10 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
        as a failed yield draw.
      - ``uncrossed_tap`` (h0 and h1 uncrossed) in signoff/ulua.toml: caught; the faults check of the clean-clone run of commit fa3f2b1 passed for it and for the removed non-overlap tick. The
        delay-block capacitor fault, ``adb1_caps_small`` against spec:noise, came with the
-       model (commit cc5f2f3): one ``signoff sim`` at tt on a patched copy read the
-       capacitors as 0.0226 pF and noise_uvrms 800 against 350. No whole run's faults check
-       has run it yet.
+       model (commit cc5f2f3). ``signoff run signoff/ulua.toml --only faults`` on a clean
+       clone of commit e85ba47 ran the patched copy's noise row at the four corners and
+       read 658.9 to 1189.9 uVrms against 350, so it is caught; that run was stopped in
+       its clean reference run, and no whole run's faults check has run it yet.
    * - DR17
      - With 4.32 um units a unit that needs its own via2 landing breaks capm.11 at a
        5.8 um pitch, and the straps add summing-node capacitance where settle_acc at

@@ -68,7 +68,7 @@ is not met or not built.
 | thd_25k, converged (dBc, ``make thd`` of commit 76278ab, schematic cells, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.83 to 1.12 (before trim -5.62 to 5.52) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.74 | 0.72 | 0.77 | 0.77 |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer as kit transistors slipped one tick in this run, signoff/pending) | 1.8 | 1.077, 1.044, 0.034 | | | |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer as kit transistors slipped one tick at the screening step control, which a tighter rerun did not, signoff/pending) | 1.8 | 1.077, 1.044, 0.034 | | | |
 | noise_uvrms (model, estimate from .noise plus kT/C; ``signoff sim`` of commit cc5f2f3) | 350 | 294.5 | 327.7 | 261.7 | 273.1 |
 | yield_pct (model, 500 draws; judged at ss_hot; ``signoff sim`` of commit cc5f2f3) | 95 | 99.6 | 100 | 99.4 | 99.4 |
 | model_gain_diff_db (model less transistors at 25 kHz; ``signoff sim`` of commit cc5f2f3) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
