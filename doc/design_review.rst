@@ -27,7 +27,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - blocks
      - Each delay block adds its own Miller capacitors (1000 fF for ADB1, 200 fF for
        ADB2), ADB2 uses 0.5 pF, and no slot loads ADB1 with more than 64 units.
-     - ota_ac at every corner and settle. Met at every corner: pm_adb1 72.3 to 75.4 degrees, pm_adb2 90.2 to 92.1, pm_acc 84.7 to 87.5, pm_cm 85.9 to 94.3; settle_adb1 at most 0.022 %, schematic, same run.
+     - ota_ac at every corner and settle. Met at every corner: pm_adb1 72.3 to 75.4 degrees, pm_adb2 90.2 to 92.1, pm_acc 84.7 to 87.5, pm_cm 85.9 to 94.3; settle_adb1 at most 0.022 %, schematic, same run. On the extracted accumulator cells (run of commit 7c0ea1d): pm_adb1 71.7 to 74.7, pm_adb2 89.6 to 91.4, pm_acc 83.8 to 86.3, pm_cm 87.8 to 95.5; settle_adb1 at most 0.0126 %.
    * - DR3
      - A halved Miller capacitor in the accumulator left pm_acc above 60 degrees, so it
        could not be caught.
@@ -35,8 +35,8 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - The circuit faults are an uncrossed negative tap (match_25k) and a feedback
        capacitor at twice its value (the model's yield row).
      - ``uncrossed_tap`` in signoff/ulua.toml. Caught: the fault check of the signoff run of commit 6dc94a2 passed for both planted faults. The prototype moves by +0.49 dB at 25 kHz with h0 and h1 uncrossed, against the 0.25 dB of the row. The model's circuit fault is now the
-       first delay block's capacitors entered a hundred times too small (DR16), listed in
-       signoff/pending.
+       first delay block's capacitors entered a hundred times too small (DR16), caught by
+       the noise row.
    * - DR4
      - A single-pole settling budget hid a 475 ns two-pole settling at 50 degrees.
      - blocks
