@@ -605,6 +605,14 @@ the machine the run should take near 580 CPU minutes, and with the error model's
 three times the plan's 220, and about 100 minutes on 8 cores against CI's 120; on 2 cores
 it would take about five hours.
 
+The commits after 7c0ea1d (the error model's bench and its planted fault, the 4 MS/s
+bench's own configuration, the bench order) were not run whole here before this was
+written. They were checked by ``make all``, ``make test`` (248 passed), ``signoff lock``
+and ``signoff validate`` on a clean clone, ``signoff sim`` of the model bench at the four
+corners, the faults check of the planted fault alone, and the seq_flow script; the settle
+run at ss_cold quoted under "The project's extraction" ran on the working tree that became
+commit 7c0ea1d.
+
 The run was not measured alone. On 8 cores it is expected near 100 minutes, close to CI's
 120, and on a machine with 2 cores it would take about five hours. No whole ``.ci/run`` of
 the last commit that changed a bench (cecaa7a) was made: its start-up reading was applied to the waveforms of
