@@ -9,7 +9,7 @@ vlo lo 0 0
 
 * bias and references: the macro's bias schematic, kit devices only, from the pin's 10 uA
 iref vdd iref 10u
-xbias iref vbp vbn cmref vcm vcmi vtrim_p vtrim_n vdd 0 ulua_bias
+xbias iref vbp vbn cmref vcm vcm_pin vcmi vtrim_p vtrim_n vdd 0 ulua_bias
 
 * one tap: sample switch, top switch, and the two dump switches into the summing node
 .subckt bench_tap src bottom top sum vcm vcmi sample sample_b dump dump_b vdd vss ms=1

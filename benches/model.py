@@ -24,6 +24,12 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ADB_KEYS = ("wc", "nc", "ms", "mf", "cadd")
 
+# instances of model_places.inc whose share of a place's noise the bench reads apart
+CMFB = {"acc": "xca", "adb1": "xc1", "adb2": "xc2"}
+BIAS = {"acc": "xba", "adb1": "xb1", "adb2": "xb2"}
+SAMPLERS = {"adb1": ("xl1p", "xl1n"), "adb2": ("xl2p", "xl2n")}
+TRIM_SWITCHES = ("xstp", "xstn", "xsap", "xsan", "xsbn", "xsbp", "xbrp", "xbxp", "xbrn", "xbxn")
+
 
 def folder():
     return Path(os.environ["SIGNOFF_DIR"])
@@ -154,13 +160,56 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
-def block_run(name, deck, values=None, header=None):
+def block_run(name, deck, values=None, header=None, outputs=()):
     text = set_parameters(wholechip.inline(wholechip.ROOT / "benches" / deck), values or {})
     path = folder() / f"{name}.sp"
     path.write_text("\n".join([f"* {name}", wholechip.header() if header is None else header,
                                netlist(), text, ""]))
-    wholechip.simulate(folder(), path, ())
+    for output in outputs:
+        (folder() / output).unlink(missing_ok=True)
+    wholechip.simulate(folder(), path, outputs)
     return figures(folder() / f"{name}.log")
+
+
+def noise_shares(path):
+    """Integrated output noise of one .noise run in V^2 by the top-level instance that makes it.
+
+    ngspice's ascii raw file of the integrated-noise plot lists every generator's share in Vrms
+    beside each device's total, and the generators add in power."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        words = [word for line in lines[lines.index("Values:") + 1:] for word in line.split()]
+        values = [float(word) for word in words[1:]]
+    except (StopIteration, ValueError, IndexError):
+        raise wholechip.SimulationError(f"{path} is not an ngspice raw file of one noise point") from None
+    if len(values) != count or "v(onoise_total)" not in names:
+        raise wholechip.SimulationError(f"{path} does not hold one integrated noise of {count} vectors")
+    table = dict(zip(names, values))
+    total = table.pop("v(onoise_total)")
+    generators = {name[2:-1]: value for name, value in table.items() if name.startswith("v(onoise_total")}
+    devices = {name[:k] for name in generators for k, letter in enumerate(name)
+               if letter in "._" and name[:k] in generators}
+    shares = {}
+    for name, value in generators.items():
+        if name in devices:
+            continue
+        match = re.match(r"onoise_total[._]\w\.([^.]+)", name)
+        if not match:
+            raise wholechip.SimulationError(f"{path}: cannot tell the instance of {name}")
+        shares[match.group(1)] = shares.get(match.group(1), 0.0) + value ** 2
+    if not math.isclose(sum(shares.values()), total ** 2, rel_tol=1e-6):
+        raise wholechip.SimulationError(f"{path}: the generators' shares do not add up to the total")
+    return shares
+
+
+def share(shares, instances, run):
+    missing = [name for name in instances if name not in shares]
+    if missing:
+        raise wholechip.SimulationError(f"{run} has no noise from {', '.join(missing)}")
+    return sum(shares[name] for name in instances)
 
 
 def mismatch_header(seed):
@@ -286,7 +335,10 @@ def block_parameters():
 
     corner_loop = block_run("model_loop", "model_loop.sp", loads)
     test_loop = block_run("model_loop_test", "model_loop.sp", loads, header=wholechip.header(TEST_TEMP, TEST_VDD))
-    noise = block_run("model_noise", "model_noise.sp", loads)
+    # every offset-trim bit set, the code at which the trim references reach the output most
+    noise = block_run("model_noise", "model_noise.sp", loads | {"acc_offset_set": 1},
+                      outputs=[f"model_noise_{place}.raw" for place in model.PLACES])
+    shares = {place: noise_shares(folder() / f"model_noise_{place}.raw") for place in model.PLACES}
     offset_sigma, unit_capacitance, unit_sigma = mismatch(unit_side)
 
     return {
@@ -302,7 +354,12 @@ def block_parameters():
         "trim_reference": {"corner": need(corner_loop, ["trim_reference_v"], "model_loop")[0],
                            "test": need(test_loop, ["trim_reference_v"], "model_loop_test")[0]},
         "noise": {place: need(noise, [f"noise_{place}_v"], "model_noise")[0] ** 2 for place in model.PLACES},
-    }
+        "sampler_noise": {place: share(shares[place], SAMPLERS[place], f"model_noise {place}")
+                          for place in model.DELAY_PLACES},
+        "reference_noise": {name: need(noise, [f"noise_{name}_v"], "model_noise")[0] ** 2
+                            for name in model.REFERENCES},
+        "cmfb_capacitance": need(caps, ["c_cmfb"], "model_caps")[0],
+    }, shares
 
 
 def transistor_gain_db():
@@ -322,7 +379,7 @@ def write_draws(judgements):
 
 
 def main():
-    transistors, table = wholechip.in_parallel(transistor_gain_db, block_parameters)
+    transistors, (table, shares) = wholechip.in_parallel(transistor_gain_db, block_parameters)
     path = folder() / "model_parameters.json"
     path.write_text(model.dumps(table))
     try:
@@ -330,6 +387,9 @@ def main():
         gains = model.tap_gains(parameters, model.nominal(parameters))
         model_gain = model.gain_db(model.GAIN_FREQUENCY, gains)
         variance = model.noise_by_slot(parameters)
+        terms = model.noise_terms(parameters)
+        rng = np.random.default_rng(DRAW_SEED)
+        sides = [model.noise_terms(parameters, part=model.draw(parameters, rng))["sides"].mean() for _ in range(DRAWS)]
         judgements = model.yield_draws(parameters, DRAWS, DRAW_SEED, V_DC)
         write_draws(judgements)
         passed = [j for j in judgements if j.accepted]
@@ -341,6 +401,16 @@ def main():
             print(f"gain_{place}_db = {20 * math.log10(loop.gain):.2f}")
             print(f"beta_{place} = {loop.beta:.4f}")
             print(f"noise_{place}_ota_uvrms = {math.sqrt(parameters.noise[place]) * 1e6:.1f}")
+            print(f"noise_{place}_cmfb_uvrms = {math.sqrt(share(shares[place], [CMFB[place]], place)) * 1e6:.2f}")
+            print(f"noise_{place}_bias_uvrms = {math.sqrt(share(shares[place], [BIAS[place]], place)) * 1e6:.2f}")
+        for place in model.DELAY_PLACES:
+            print(f"noise_{place}_samplers_uvrms = {math.sqrt(parameters.sampler_noise[place]) * 1e6:.1f}")
+        trim_path = share(shares["acc"], [BIAS["acc"], *TRIM_SWITCHES], "acc")
+        print(f"noise_acc_trim_uvrms = {math.sqrt(trim_path) * 1e6:.2f}")
+        print(f"cmfb_pf = {parameters.cmfb_capacitance * 1e12:.4f}")
+        for name, values in terms.items():
+            print(f"noise_from_{name}_uvrms = {math.sqrt(values.mean()) * 1e6:.3g}")
+        print(f"noise_from_sides_worst_uvrms = {math.sqrt(max(sides)) * 1e6:.3g}")
         print(f"noise_worst_slot_uvrms = {math.sqrt(variance.max()) * 1e6:.1f}")
         print(f"noise_uvrms = {model.noise_uvrms(parameters):.1f}")
         print(f"yield_rejected = {len(judgements) - len(passed)}")

@@ -8,7 +8,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vbn cmref vcm vcmi vtrim_p vtrim_n vdd 0 ulua_bias
+xbias iref vbp vbn cmref vcm vcm_pin vcmi vtrim_p vtrim_n vdd 0 ulua_bias
 
 * every array port on its own source, so each AC run reads one column of the
 * capacitance matrix from the currents into the others
@@ -110,6 +110,18 @@ xadb2 i2p i2n a2p a2n
 + vbp vbn cmref vcm m2 vdd 0 ulua_adb
 + wc={adb2_wc} nc={adb2_nc} ms={adb2_ms} mf={adb2_mf} cadd={adb2_cadd}
 
+* a CMFB in each phase with its outputs held and cmc driven: the switched capacitor is
+* the capacitance from cmc to an output in phase 2 less that in phase 1
+vq0 q0 0 {vdd/2}
+vq1 q1 0 dc {vdd/2} ac 1
+vw1p w1p 0 {vdd/2}
+vw1n w1n 0 {vdd/2}
+xcm1 w1p w1n q1 q0 q0 hi lo lo hi lo hi vdd 0 ulua_cmfb
+vq2 q2 0 dc {vdd/2} ac 1
+vw2p w2p 0 {vdd/2}
+vw2n w2n 0 {vdd/2}
+xcm2 w2p w2n q2 q0 q0 lo hi hi lo lo hi vdd 0 ulua_cmfb
+
 .control
 let w = 2*pi*100e3
 
@@ -158,6 +170,10 @@ let c_adb1_in = -imag(i(vi1p))/w
 let c_adb2 = -imag(i(vm2))/w
 let c_adb2_in = -imag(i(vi2p))/w
 print c_adb1 c_adb1_in c_adb2 c_adb2_in
+
+* CMFB
+let c_cmfb = (imag(i(vw2p))-imag(i(vw1p)))/w
+print c_cmfb
 .endc
 
 .end

@@ -6,7 +6,7 @@
 * the output common mode held at vcm, as in ota_offset.sp
 .subckt model_offset_cell vdd
 iref vdd iref 10u
-xbias iref vbp vbn cmref vcm vcmi vtrim_p vtrim_n vdd 0 ulua_bias
+xbias iref vbp vbn cmref vcm vcm_pin vcmi vtrim_p vtrim_n vdd 0 ulua_bias
 xota inp inn outp outn o1p o1n cmc vbp vbn vdd 0 ulua_ota
 binp inp 0 v=v(vcmi)-0.5*(v(outp)-v(outn))
 binn inn 0 v=v(vcmi)+0.5*(v(outp)-v(outn))

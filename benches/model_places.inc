@@ -3,7 +3,7 @@
 .include "$ROOT/spice/ulua_adb_amp.spice"
 
 * accumulator at mid-code: fixed feedback, gain trims set and parked, the heaviest
-* slot's dumped taps, the parked offset trims and the next stage
+* slot's dumped taps, the offset trims and the next stage
 .param acc_feedback=1788 acc_trim_set=163 acc_trim_parked=153 acc_taps=2160 acc_tap_switches=6
 + acc_tap_bottom=480 acc_offset=610 acc_sum_wire=77 acc_out_wire=152
 * delay blocks: flip capacitor, its bottom-plate side, added Miller capacitors and the
@@ -42,7 +42,7 @@ vrstb rst_b 0 {vdd}
 
 * accumulator
 iba vdd ira 10u
-xba ira vbpa vbna cmrefa vcma vcmia vtpa vtna vdd 0 ulua_bias
+xba ira vbpa vbna cmrefa vcma vcmpa vcmia vtpa vtna vdd 0 ulua_bias
 xoa bap ban oap oan o1ap o1an cab vbpa vbna vdd 0 ulua_ota
 cfap aap oan {acc_feedback*1e-15}
 cfan aan oap {acc_feedback*1e-15}
@@ -52,8 +52,6 @@ xpap aap vcma vdd model_switched c={acc_trim_parked} sw=1
 xpan aan vcma vdd model_switched c={acc_trim_parked} sw=1
 xtap aap vcma vdd model_branch c={acc_taps} sw={acc_tap_switches} cfar={acc_tap_bottom}
 xtan aan vcma vdd model_branch c={acc_taps} sw={acc_tap_switches} cfar={acc_tap_bottom}
-xoap aap vcma vdd model_switched c={acc_offset} sw=1
-xoan aan vcma vdd model_switched c={acc_offset} sw=1
 cwap aap 0 {(acc_sum_wire+bus_wire)*1e-15}
 cwan aan 0 {(acc_sum_wire+bus_wire)*1e-15}
 cwop oap 0 {(acc_out_wire+acc_pin_wire)*1e-15}
@@ -64,9 +62,32 @@ xncp hold_p 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 xncn hold_n 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 xca oap oan caa vcma cmrefa ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ulua_cmfb
 
+* offset trims: the four bits of a side lumped, their plate parked on vcm or, when
+* acc_offset_set is 1, joined to the side's bus, which acc_xfer puts on the opposite trim
+* reference (sign bit clear)
+.param acc_offset_set=0
+vtset tset 0 {vdd*acc_offset_set}
+vtsetb tset_b 0 {vdd*(1-acc_offset_set)}
+coap aap otp {acc_offset*1e-15}
+coan aan otn {acc_offset*1e-15}
+xpkp otp vcma tset_b tset vdd 0 ulua_tg m=4
+xpkn otn vcma tset_b tset vdd 0 ulua_tg m=4
+xstp otp busp tset tset_b vdd 0 ulua_tg m=4
+xstn otn busn tset tset_b vdd 0 ulua_tg m=4
+cwbp busp 0 40f
+cwbn busn 0 40f
+xsap vtpa tra vdd 0 vdd 0 ulua_tg
+xsan vtna tra 0 vdd vdd 0 ulua_tg
+xsbn vtna trb vdd 0 vdd 0 ulua_tg
+xsbp vtpa trb 0 vdd vdd 0 ulua_tg
+xbrp tra busp 0 vdd vdd 0 ulua_tg
+xbxp trb busp vdd 0 vdd 0 ulua_tg
+xbrn trb busn 0 vdd vdd 0 ulua_tg
+xbxn tra busn vdd 0 vdd 0 ulua_tg
+
 * first delay block
 ib1 vdd ir1 10u
-xb1 ir1 vbp1 vbn1 cmref1 vcm1 vcmi1 vtp1 vtn1 vdd 0 ulua_bias
+xb1 ir1 vbp1 vbn1 cmref1 vcm1 vcmp1 vcmi1 vtp1 vtn1 vdd 0 ulua_bias
 xo1 b1p b1n o1p o1n c1b vbp1 vbn1 vdd 0 ulua_adb_amp cadd={adb1_cadd}
 xf1p o1n a1p vdd model_branch c={adb1_flip} sw={adb1_flip_switches} cnear={adb1_flip_bottom} cfar=5
 xf1n o1p a1n vdd model_branch c={adb1_flip} sw={adb1_flip_switches} cnear={adb1_flip_bottom} cfar=5
@@ -80,7 +101,7 @@ xc1 o1p o1n c1a vcm1 cmref1 ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ulua_cmfb
 
 * second delay block
 ib2 vdd ir2 10u
-xb2 ir2 vbp2 vbn2 cmref2 vcm2 vcmi2 vtp2 vtn2 vdd 0 ulua_bias
+xb2 ir2 vbp2 vbn2 cmref2 vcm2 vcmp2 vcmi2 vtp2 vtn2 vdd 0 ulua_bias
 xo2 b2p b2n o2p o2n c2b vbp2 vbn2 vdd 0 ulua_adb_amp cadd={adb2_cadd}
 xf2p o2n a2p vdd model_branch c={adb2_flip} sw={adb2_flip_switches} cnear={adb2_flip_bottom} cfar=5
 xf2n o2p a2n vdd model_branch c={adb2_flip} sw={adb2_flip_switches} cnear={adb2_flip_bottom} cfar=5

@@ -30,7 +30,7 @@ vrstb rst_b 0 {vdd}
 
 * accumulator transfer: feedback, dumped taps, offset and idle gain trims, next stage
 iba vdd ira 10u
-xba ira vbpa vbna cmrefa vcma vcmia vtpa vtna vdd 0 ulua_bias
+xba ira vbpa vbna cmrefa vcma vcmpa vcmia vtpa vtna vdd 0 ulua_bias
 xoa bap ban oap oan o1ap o1an cab vbpa vbna vdd 0 ulua_ota
 xfap oan aap vdd ulua_bench_branch c={cf_acc} sw=4 near=1
 xfan oap aan vdd ulua_bench_branch c={cf_acc} sw=4 near=1
@@ -48,7 +48,7 @@ xca oap oan caa vcma cmrefa ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ulua_cmfb
 
 * first delay block in its heaviest slot
 ib1 vdd ir1 10u
-xb1 ir1 vbp1 vbn1 cmref1 vcm1 vcmi1 vtp1 vtn1 vdd 0 ulua_bias
+xb1 ir1 vbp1 vbn1 cmref1 vcm1 vcmp1 vcmi1 vtp1 vtn1 vdd 0 ulua_bias
 xo1 b1p b1n o1p o1n c1b vbp1 vbn1 vdd 0 ulua_adb_amp cadd={adb1}
 xf1p o1n a1p vdd ulua_bench_branch c={cf_adb1} sw=4 near=1
 xf1n o1p a1n vdd ulua_bench_branch c={cf_adb1} sw=4 near=1
@@ -64,7 +64,7 @@ xc1 o1p o1n c1a vcm1 cmref1 ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ulua_cmfb
 
 * second delay block
 ib2 vdd ir2 10u
-xb2 ir2 vbp2 vbn2 cmref2 vcm2 vcmi2 vtp2 vtn2 vdd 0 ulua_bias
+xb2 ir2 vbp2 vbn2 cmref2 vcm2 vcmp2 vcmi2 vtp2 vtn2 vdd 0 ulua_bias
 xo2 b2p b2n o2p o2n c2b vbp2 vbn2 vdd 0 ulua_adb_amp cadd={adb2}
 xf2p o2n a2p vdd ulua_bench_branch c={cf_adb2} sw=4 near=1
 xf2n o2p a2n vdd ulua_bench_branch c={cf_adb2} sw=4 near=1

@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbp vbn cmref vcm vcmi vtrim_p vtrim_n vdd 0 ulua_bias
+xbias iref vbp vbn cmref vcm vcm_pin vcmi vtrim_p vtrim_n vdd 0 ulua_bias
 xota inp inn outp outn o1p o1n cmc vbp vbn vdd 0 ulua_ota
 
 * flip-around feedback, inputs around vcmi

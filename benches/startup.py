@@ -10,7 +10,7 @@ V_DC = 0.25
 BAND = 0.01
 LATCHED = 0.05
 STOP = "20u"
-SAVE = ("hold_p", "hold_n", "ov", "out_p", "out_n", "i(vdd)", "vdd",
+SAVE = ("hold_p", "hold_n", "ov", "out_p", "out_n", "i(vdd)", "vdd", "vcm",
         "xchip.xcore.a1_p", "xchip.xcore.a1_n", "xchip.xcore.a2_p", "xchip.xcore.a2_n")
 
 # the supply ramps from zero over 5 us and rst_n is released after the shortest reset that the
@@ -37,6 +37,23 @@ def settled_after(time, value, target, band):
     return time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
 
 
+def release_error(columns, half_supply, name):
+    """The vcm pin's error from vdd/2 at release; more than LATCHED fails the run."""
+    time = columns["time"]
+    if not time[0] <= RELEASE <= time[-1]:
+        raise measure.MeasurementError(f"{name}: the record from {time[0]:.3g} to {time[-1]:.3g} s misses the release")
+    error = float(np.interp(RELEASE, time, columns["vcm"])) - half_supply
+    if not np.isfinite(error):
+        raise measure.MeasurementError(f"{name}: no reading of vcm at release")
+    if abs(error) > LATCHED:
+        raise measure.MeasurementError(f"{name}: vcm is {error * 1e3:+.1f} mV from vdd/2 at release")
+    return error
+
+
+def furthest(values, target=0.0):
+    return max(values, key=lambda value: abs(value - target))
+
+
 def period_average(time, value, start, stop):
     """Average over the input period (four slots) that ends at each slot edge.
 
@@ -57,9 +74,10 @@ def startup_time(name, initial):
 
 
 def settling(columns, name):
-    """Latest time after the ramp at which a bias current, an OTA's output common mode or the held
-    output enters 1 % of its final value, and the held output's final value. A common mode that
-    ends more than LATCHED from vdd/2 is a latched block."""
+    """Latest time after the ramp at which a bias current, an OTA's output common mode, the vcm pin
+    or the held output enters 1 % of its final value, the held output's final value and the vcm
+    pin's error at release. A common mode that ends more than LATCHED from vdd/2 is a latched
+    block."""
     time = columns["time"]
     half_supply = columns["vdd"][-1] / 2
     worst = 0.0
@@ -82,17 +100,23 @@ def settling(columns, name):
             raise measure.MeasurementError(f"{name}: a common mode ends at {common[-1]:.3f} V")
         worst = max(worst, settled_after(edges, common, common[-1], BAND * common[-1]) - RAMP_END)
 
+    # vcm pin
+    vcm = columns["vcm"]
+    release = release_error(columns, half_supply, name)
+    worst = max(worst, settled_after(time, vcm, vcm[-1], BAND * vcm[-1]) - RAMP_END)
+
     # the DC input through the whole signal path
     samples = measure.held_samples(columns, delay=measure.AT_FALLING_EDGE)
     final = samples.value[-1]
     worst = max(worst, settled_after(samples.edge, samples.value, final, BAND * abs(final)) - RAMP_END)
-    return worst, final
+    return worst, final, release
 
 
 def main():
     results = wholechip.in_parallel(*(lambda case=case: startup_time(*case) for case in CASES))
-    print(f"startup_us = {max(worst for worst, _ in results) * 1e6:.3f}")
-    print(f"dc_read_v = {max((read for _, read in results), key=lambda read: abs(read - V_DC)):.5f}")
+    print(f"startup_us = {max(worst for worst, _, _ in results) * 1e6:.3f}")
+    print(f"dc_read_v = {furthest([read for _, read, _ in results], V_DC):.5f}")
+    print(f"vcm_release_mv = {furthest([release for _, _, release in results]) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -162,7 +162,7 @@ Pins
    * - iref
      - 10 uA into the pin
    * - vcm
-     - output common-mode reference, vdd/2
+     - output common-mode reference, vdd/2, from its own follower
    * - gain_trim[4:0]
      - offset binary, code 16 nominal, 0.52 % a step
    * - offset_trim[4:0]
@@ -263,15 +263,25 @@ Start-up and reset
 ------------------
 
 rst_n must be held low for at least 16 clk periods (0.5 us) once vdd, iref and clk are
-valid. In reset every OTA input is tied to vcmi and every output to vcm, and the common-mode
-loops keep refreshing. The first output slot after release starts S0 of input period 0, and
-the first three input periods are the response to a zero history. The startup bench ramps
-the supply over 5 us, releases rst_n after exactly that shortest reset, once from empty
-capacitors and once from summing nodes and tap capacitors at vdd, and applies a 0.25 V DC
-input throughout. Its figure is the time after the ramp at which the supply current and
-the delay blocks' output common modes, each averaged over an input period, the
-accumulator's output common mode and the held output have all settled within 1 % of their
-final values.
+valid. In reset every OTA input is tied to vcmi and every output to the core's common-mode
+reference, and each CMFB holds its control node on cmref. The first output slot after
+release starts S0 of input period 0, and the first three input periods are the response to
+a zero history. The startup bench ramps the supply over 5 us, releases rst_n after exactly
+that shortest reset, once from empty capacitors and once from summing nodes and tap
+capacitors at vdd, and applies a 0.25 V DC input throughout. Its figure is the time after
+the ramp at which the supply current and the delay blocks' output common modes, each
+averaged over an input period, the accumulator's output common mode, the vcm pin and the
+held output have all settled within 1 % of their final values. The run fails if the vcm
+pin is more than 50 mV from vdd/2 at release.
+
+The vcm pin is driven by its own follower, so it holds vdd/2 through reset. At release it
+read 3.7 (tt), 2.8 (ss_hot), -1.0 (ss_cold) and 5.4 mV (ff_cold) from vdd/2, the worst
+of both starts (``signoff sim`` of the startup bench on the tree after commit db34f76,
+schematic bias). The core's own reference does not hold vdd/2 in reset, because the OTA
+output stages tied to it run open-loop there. At the end of the shortest reset it sat
+0.23 V from vdd/2 at tt and near the supply at ss_cold, where the delay blocks started
+from charged capacitors stay latched until release. Everything settles after release
+within the startup figure.
 
 Capacitors and area
 -------------------
@@ -296,10 +306,10 @@ The totals are counted from the netlists (both sides of every differential pair)
    * - Phase-lead capacitors across each OTA's common-mode sense resistors, 2 x 100 fF
        in each of three OTAs
      - 0.6 pF
-   * - vcm and vcmi decoupling in the bias network
-     - 4.0 pF
+   * - vcm and vcmi decoupling and the vcm pin's input filter in the bias network
+     - 4.5 pF
    * - Total
-     - 52.2 pF
+     - 52.7 pF
 
 At the kit's 2 fF/um2 the MIM area is 0.026 mm2.
 

@@ -111,7 +111,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - The capacitor total was undercounted.
      - costs margin
      - ADB2 uses 0.5 pF; every capacitor is listed.
-     - Capacitor total from the netlists in the datasheet. 52.2 pF in all, 0.026 mm2 of MIM at 2 fF/um2 (datasheet).
+     - Capacitor total from the netlists in the datasheet. 52.7 pF in all, 0.026 mm2 of MIM at 2 fF/um2 (datasheet).
    * - DR14
      - Standard-Vt transmission gates are off at mid-rail at ss, -40 C, 1.62 V.
      - blocks

@@ -17,7 +17,9 @@ xbuf x_b vss vss vdd vdd x sky130_fd_sc_hd__inv_1
 + q_smp_s3 q_smp_s2 q_smp_s1 q_smp_s0 q_top_s3 q_top_s2 q_top_s1 q_top_s0
 + q_dump_s3 q_dump_s2 q_dump_s1 q_dump_s0
 
-xbias iref vbp vbn cmref vcm vcmi vtrim_p vtrim_n vdd vss ulua_bias
+* the vcm pin gets its own follower, because in reset the OTA outputs tied to vcm_core pull
+* that net hundreds of mV from vdd/2 (their output stages run open-loop there)
+xbias iref vbp vbn cmref vcm_core vcm vcmi vtrim_p vtrim_n vdd vss ulua_bias
 
 * pin drivers
 xdac q_dac_load vss vss vdd vdd dac_load sky130_fd_sc_hd__buf_2
@@ -65,14 +67,14 @@ xadb1 in_p in_n a1_p a1_n
 + adb1_smp_a adb1_smp_a_b adb1_top_a adb1_top_a_b adb1_smp_b adb1_smp_b_b adb1_top_b adb1_top_b_b
 + adb1_flip_a adb1_flip_a_b adb1_flip_b adb1_flip_b_b adb1_sum_a adb1_sum_a_b adb1_sum_b adb1_sum_b_b
 + ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
-+ vbp vbn cmref vcm vcmi vdd vss ulua_adb wc=22.21 nc=2 ms=4 mf=4 cadd=1000
++ vbp vbn cmref vcm_core vcmi vdd vss ulua_adb wc=22.21 nc=2 ms=4 mf=4 cadd=1000
 
 * second delay block: 0.5 pF a side, read only by taps of 3/48 at most
 xadb2 a1_p a1_n a2_p a2_n
 + adb2_smp_a adb2_smp_a_b adb2_top_a adb2_top_a_b adb2_smp_b adb2_smp_b_b adb2_top_b adb2_top_b_b
 + adb2_flip_a adb2_flip_a_b adb2_flip_b adb2_flip_b_b adb2_sum_a adb2_sum_a_b adb2_sum_b adb2_sum_b_b
 + ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
-+ vbp vbn cmref vcm vcmi vdd vss ulua_adb wc=15.66 nc=1 ms=1 mf=2 cadd=200
++ vbp vbn cmref vcm_core vcmi vdd vss ulua_adb wc=15.66 nc=1 ms=1 mf=2 cadd=200
 
 xacc in_p in_n a1_p a1_n a2_p a2_n out_p out_n
 + in_smp in_smp_b in_top in_top_b
@@ -82,7 +84,7 @@ xacc in_p in_n a1_p a1_n a2_p a2_n out_p out_n
 + acc_rst acc_rst_b acc_xfer acc_xfer_b ota_rst ota_rst_b cm1 cm1_b cm2 cm2_b
 + gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
 + offset_trim4 offset_trim3 offset_trim2 offset_trim1 offset_trim0
-+ vbp vbn cmref vcm vcmi vtrim_p vtrim_n vdd vss ulua_accumulator
++ vbp vbn cmref vcm_core vcmi vtrim_p vtrim_n vdd vss ulua_accumulator
 
 * estimated wire loads between blocks
 cw_in_p in_p vss 30f
@@ -91,5 +93,6 @@ cw_a1_p a1_p vss 40f
 cw_a1_n a1_n vss 40f
 cw_a2_p a2_p vss 20f
 cw_a2_n a2_n vss 20f
-cw_vcm vcm vss 100f
+cw_vcm vcm_core vss 100f
+cw_vcm_pin vcm vss 50f
 .ends

@@ -169,7 +169,8 @@ def test_tap_and_reset_kt_over_c(case):
     beta = c_f / (c_f + case.loop_taps)
     quiet = replace(with_loops(case, acc=Loop(gain=math.inf, beta=beta, omega_u=math.inf)),
                     adb1_capacitance=1.0, adb2_capacitance=1.0,
-                    noise={place: 0.0 for place in model.PLACES})
+                    noise={place: 0.0 for place in model.PLACES},
+                    sampler_noise={place: 0.0 for place in model.DELAY_PLACES})
     kt = model.BOLTZMANN * 300.15
     # every slot dumps 54 units; reset and taps each give kT C / C_f^2 a side
     expected = 2 * kt / c_f * (1 + 54 / 48)
@@ -180,6 +181,59 @@ def test_ota_noise_adds_in_power(case):
     quiet = replace(case, noise={place: 0.0 for place in model.PLACES})
     louder = replace(quiet, noise={"acc": 1e-8, "adb1": 0.0, "adb2": 0.0})
     assert model.noise_uvrms(louder) ** 2 == pytest.approx(model.noise_uvrms(quiet) ** 2 + 1e4, rel=1e-9)
+
+
+def test_delay_block_noise_leaves_out_its_samplers(case):
+    ideal = with_loops(case)
+    kt = model.BOLTZMANN * 300.15
+    assert model.delay_variance(ideal, "adb1") == pytest.approx(2 * kt / 2e-12 + 2.6e-8 - 4e-9, rel=1e-12)
+    assert model.delay_variance(ideal, "adb2") == pytest.approx(2 * kt / 5e-13 + 7.2e-8 - 1.5e-9, rel=1e-12)
+
+
+def test_samplers_leave_the_output_through_the_delay_taps(case):
+    ideal = with_loops(case, acc=Loop(gain=math.inf, beta=0.3, omega_u=math.inf))
+    without = replace(ideal, sampler_noise={"adb1": 0.0, "adb2": 0.0})
+    # h3 to h11 read the first block, of which h9 to h11 through the second: 7786 units^2
+    # over 48^2, averaged over four slots
+    change = model.noise_uvrms(ideal) ** 2 - model.noise_uvrms(without) ** 2
+    assert change == pytest.approx(-1e12 * (4e-9 * 7786 + 1.5e-9 * 22) / 48 ** 2 / 4, rel=1e-9)
+
+
+def test_cmfb_kt_over_c_is_what_the_loop_leaves_at_the_read(case):
+    assert model.READ_TICK["acc"] - model.CMFB_JOIN_TICK == 6
+    assert model.READ_TICK["adb1"] - model.CMFB_JOIN_TICK == 5
+    slow = with_loops(case, acc=Loop(gain=math.inf, beta=0.5, omega_u=1e7))
+    kt = model.BOLTZMANN * 300.15
+    # 6 ticks of 31.25 ns at beta omega_u = 5e6 leave exp(-0.9375) of the step
+    assert model.cmfb_variance(slow, "acc") == pytest.approx(2 * kt / 2.1e-13 * math.exp(-1.875), rel=1e-12)
+
+
+def test_a_balanced_cmfb_adds_little(case):
+    # the case's loops leave 4e-5 of the step at the read: 0.008 uVrms
+    without = model.noise_uvrms(replace(case, cmfb_capacitance=1.0))
+    assert model.noise_terms(case)["cmfb"].max() < 1e-16
+    assert model.noise_uvrms(case) - without < 1e-4
+
+
+def test_references_reach_the_output_through_unequal_sides(case):
+    part = model.nominal(case)
+    feedback = {name: side.feedback_at(trim.GAIN_CODE_NOMINAL) for name, side in part.sides.items()}
+    slot_0 = [3, 7, 11]
+    assert model.unequal_sides_variance(case, part, feedback, slot_0) == 0.0
+    side = part.sides["p"]
+    wide = replace(part, sides={"p": replace(side, taps=tuple(1.01 * c for c in side.taps)), "n": part.sides["n"]})
+    # slot 0 dumps 2.16 pF a side into 1.92 pF at mid-code, and vcm and vcmi add 4.8e-8 V^2
+    expected = (0.01 * 2.16 / 1.92) ** 2 * 4.8e-8
+    assert model.unequal_sides_variance(case, wide, feedback, slot_0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_unequal_feedback_passes_the_cmfb_common_mode(case):
+    part = model.nominal(case)
+    feedback = {"p": 1.01 * 1.76e-12, "n": 0.99 * 1.76e-12}
+    kt = model.BOLTZMANN * 300.15
+    ratio = 2.16e-12 / feedback["p"] - 2.16e-12 / feedback["n"]
+    expected = ratio ** 2 * 4.8e-8 + 0.02 ** 2 * kt / (2 * 2.1e-13)
+    assert model.unequal_sides_variance(case, part, feedback, [3, 7, 11]) == pytest.approx(expected, rel=1e-9)
 
 
 def test_delay_block_caps_a_hundred_times_small_raise_the_noise(case):
@@ -219,6 +273,9 @@ def test_garbled_parameter_file_fails(cases):
     (("loops", "test", "acc", "gain"), float("nan"), "not finite"),
     (("sides", "n", "taps"), [1e-13] * 11, "12 numbers"),
     (("temperature_c",), "hot", "not a temperature"),
+    (("cmfb_capacitance",), None, "no cmfb_capacitance"),
+    (("reference_noise", "vcmi"), -1e-9, "negative"),
+    (("sampler_noise", "adb1"), 3e-8, "more than the place's own"),
 ])
 def test_a_bad_parameter_fails(cases, tmp_path, path, value, message):
     table = json.loads((cases / "model_params.json").read_text())

@@ -12,6 +12,8 @@ BOLTZMANN = 1.380649e-23
 TICK = 1 / schedule.CLOCK_RATE
 SIDES = ("p", "n")
 PLACES = ("acc", "adb1", "adb2")
+DELAY_PLACES = ("adb1", "adb2")
+REFERENCES = ("vcm", "vcmi")
 CONDITIONS = ("corner", "test")
 
 # where each tap reads and when: tap n is polyphase m = n mod 4 and dumps in slot m + 1
@@ -105,6 +107,9 @@ class Parameters:
     loop_taps: float
     trim_reference: dict
     noise: dict
+    sampler_noise: dict
+    reference_noise: dict
+    cmfb_capacitance: float
 
     @property
     def kt(self):
@@ -188,8 +193,10 @@ def _loop(table, where):
 def parameters_from_dict(table, where="parameters"):
     loops = _field(table, "loops", where)
     noise = _field(table, "noise", where)
+    samplers = _field(table, "sampler_noise", where)
+    references = _field(table, "reference_noise", where)
     reference = _field(table, "trim_reference", where)
-    return Parameters(
+    parameters = Parameters(
         temperature_c=_temperature(_field(table, "temperature_c", where), f"{where}.temperature_c"),
         unit_capacitance=_number(_field(table, "unit_capacitance", where), f"{where}.unit_capacitance"),
         unit_sigma=_number(_field(table, "unit_sigma", where), f"{where}.unit_sigma", positive=False),
@@ -209,7 +216,19 @@ def parameters_from_dict(table, where="parameters"):
                         for condition in CONDITIONS},
         noise={place: _number(_field(noise, place, f"{where}.noise"), f"{where}.noise.{place}", positive=False)
                for place in PLACES},
+        sampler_noise={place: _number(_field(samplers, place, f"{where}.sampler_noise"),
+                                      f"{where}.sampler_noise.{place}", positive=False)
+                       for place in DELAY_PLACES},
+        reference_noise={name: _number(_field(references, name, f"{where}.reference_noise"),
+                                       f"{where}.reference_noise.{name}", positive=False)
+                         for name in REFERENCES},
+        cmfb_capacitance=_number(_field(table, "cmfb_capacitance", where), f"{where}.cmfb_capacitance"),
     )
+    for place in DELAY_PLACES:
+        if parameters.sampler_noise[place] > parameters.noise[place]:
+            raise ModelError(f"{where}.sampler_noise.{place}: {parameters.sampler_noise[place]:.4g} V^2 "
+                             f"is more than the place's own {parameters.noise[place]:.4g} V^2")
+    return parameters
 
 
 def load_parameters(path):
@@ -248,6 +267,9 @@ def parameters_to_dict(parameters):
         "loop_taps": parameters.loop_taps,
         "trim_reference": dict(parameters.trim_reference),
         "noise": dict(parameters.noise),
+        "sampler_noise": dict(parameters.sampler_noise),
+        "reference_noise": dict(parameters.reference_noise),
+        "cmfb_capacitance": parameters.cmfb_capacitance,
     }
 
 
@@ -416,40 +438,97 @@ def yield_draws(parameters, count, seed, v_dc):
 
 # noise
 
-def noise_by_slot(parameters, gain_code=trim.GAIN_CODE_NOMINAL):
-    """Differential output noise variance of each slot in V^2.
+# a CMFB joins its switched capacitors to the outputs at the start of cm2, and each place's
+# output is read once a slot: the accumulator's as out_valid falls, a delay block's as the
+# top plates that sample it open
+CMFB_JOIN_TICK = schedule.SPANS["cm2"][0][0] % schedule.TICKS_PER_SLOT
+READ_TICK = {"acc": schedule.SPANS["out_valid"][0][1] + 1, "adb1": TOP_OPEN_TICK, "adb2": TOP_OPEN_TICK}
 
-    Every OTA's integrated .noise is its sampled variance, since the held output folds the whole
-    band into 0 to 1 MHz. Each switched capacitor adds its kT/C: a tap's charge kT C_i per side
-    over C_f^2, the summing node's reset charge, and a delay block's kT/C on its own output,
-    which reaches the output through the taps that read it."""
-    kt = parameters.kt
-    loops = parameters.loops["corner"]
-    part = nominal(parameters)
-    gains = tap_gains(parameters, part, gain_code)
-    feedback = {name: side.feedback_at(gain_code) for name, side in parameters.sides.items()}
 
-    # the summing node without its dumped taps, from the loop's own beta
-    reset_capacitance = {name: feedback[name] / loops["acc"].beta - parameters.loop_taps for name in SIDES}
-    if min(reset_capacitance.values()) <= 0:
-        raise ModelError(f"the accumulator's beta {loops['acc'].beta:.4g} leaves no summing node "
+def reset_variance(parameters, feedback):
+    """The summing node's reset charge, kT C per side over C_f^2, with C the node's own capacitance
+    without its dumped taps, from the loop's beta. Every capacitor on the node shares that kT C,
+    so the noise on the trim capacitors' far plates as the reset opens is part of it."""
+    beta = parameters.loops["corner"]["acc"].beta
+    capacitance = {name: feedback[name] / beta - parameters.loop_taps for name in SIDES}
+    if min(capacitance.values()) <= 0:
+        raise ModelError(f"the accumulator's beta {beta:.4g} leaves no summing node "
                          f"beside {parameters.loop_taps:.4g} F of taps")
-    reset = sum(kt * reset_capacitance[name] / feedback[name] ** 2 for name in SIDES)
-    adb1 = 2 * kt / parameters.adb1_capacitance + parameters.noise["adb1"]
-    adb2 = adb1 + 2 * kt / parameters.adb2_capacitance + parameters.noise["adb2"]
-    source = {"input": 0.0, "adb1": adb1, "adb2": adb2}
+    return sum(parameters.kt * capacitance[name] / feedback[name] ** 2 for name in SIDES)
 
-    variance = []
+
+def tap_variance(parameters, part, feedback, taps):
+    """The charge that each tap sampled, kT C_i per side over C_f^2."""
+    return sum(parameters.kt * side.taps[n] / feedback[name] ** 2 for name, side in part.sides.items() for n in taps)
+
+
+def cmfb_variance(parameters, place):
+    """What a CMFB's sampled kT/C leaves on the differential output of its place when it is read.
+
+    The switched capacitors of the two sides sample vcm - cmref apart, and the difference of their
+    charges reaches the outputs as a step of at most 2 kT/C_cm when cm2 joins them. The loop has
+    settled that step to exp(-t beta omega_u) by the read. Their common part moves only the common
+    mode."""
+    loop = parameters.loops["corner"][place]
+    window = (READ_TICK[place] - CMFB_JOIN_TICK) * TICK
+    return 2 * parameters.kt / parameters.cmfb_capacitance * (1 - loop.settled(window)) ** 2
+
+
+def delay_variance(parameters, place):
+    """A delay block's own noise on its output as the taps read it: the kT/C that its capacitors
+    sampled, its place's .noise less the share of the switches that sample the block, which the
+    readers' own kT/C already holds, and its CMFB's kT/C."""
+    capacitance = {"adb1": parameters.adb1_capacitance, "adb2": parameters.adb2_capacitance}[place]
+    return (2 * parameters.kt / capacitance + parameters.noise[place] - parameters.sampler_noise[place]
+            + cmfb_variance(parameters, place))
+
+
+def unequal_sides_variance(parameters, part, feedback, taps):
+    """Common-mode noise that reaches the differential output of a slot because its two sides differ.
+
+    The dumped taps sampled vcmi on their top plates and put vcm on their bottom plates, so both
+    references reach the output through r_p - r_n, each side's dumped taps over its feedback
+    capacitor; the taps are taken to sample at one instant. The accumulator CMFB's common-mode
+    kT/C, at most kT/(2 C_cm), reaches it through the feedback capacitors' relative difference."""
+    ratio = {name: sum(side.taps[n] for n in taps) / feedback[name] for name, side in part.sides.items()}
+    references = parameters.reference_noise["vcm"] + parameters.reference_noise["vcmi"]
+    feedback_difference = (feedback["p"] - feedback["n"]) / (0.5 * (feedback["p"] + feedback["n"]))
+    return ((ratio["p"] - ratio["n"]) ** 2 * references
+            + feedback_difference ** 2 * parameters.kt / (2 * parameters.cmfb_capacitance))
+
+
+def noise_terms(parameters, gain_code=trim.GAIN_CODE_NOMINAL, part=None):
+    """Differential output noise variance of each slot in V^2, source by source.
+
+    The accumulator's .noise is its sampled variance, since the held output folds the whole band
+    into 0 to 1 MHz; the bench takes it with every offset-trim bit set, so the trim references'
+    noise is in it. The reset charge and every dumped tap's kT/C come on top, and each delay
+    block's own noise reaches the output through the taps that read it."""
+    part = nominal(parameters) if part is None else part
+    gains = tap_gains(parameters, part, gain_code)
+    feedback = {name: side.feedback_at(gain_code) for name, side in part.sides.items()}
+    adb1 = delay_variance(parameters, "adb1")
+    source = {"input": 0.0, "adb1": adb1, "adb2": adb1 + delay_variance(parameters, "adb2")}
+    reset = reset_variance(parameters, feedback)
+    cmfb = cmfb_variance(parameters, "acc")
+
+    terms = {name: [] for name in ("acc", "reset", "taps", "delay", "cmfb", "sides")}
     for slot in range(schedule.SLOTS_PER_PERIOD):
         taps = [n for n in range(12) if DUMP_SLOT[n] == slot]
-        sampled = sum(kt * side.taps[n] / feedback[name] ** 2
-                      for name, side in parameters.sides.items() for n in taps)
-        carried = sum(gains[n] ** 2 * source[SOURCE[n]] for n in taps)
-        variance.append(parameters.noise["acc"] + reset + sampled + carried)
-    return np.array(variance)
+        terms["acc"].append(parameters.noise["acc"])
+        terms["reset"].append(reset)
+        terms["taps"].append(tap_variance(parameters, part, feedback, taps))
+        terms["delay"].append(sum(gains[n] ** 2 * source[SOURCE[n]] for n in taps))
+        terms["cmfb"].append(cmfb)
+        terms["sides"].append(unequal_sides_variance(parameters, part, feedback, taps))
+    return {name: np.array(values) for name, values in terms.items()}
 
 
-def noise_uvrms(parameters, gain_code=trim.GAIN_CODE_NOMINAL):
+def noise_by_slot(parameters, gain_code=trim.GAIN_CODE_NOMINAL, part=None):
+    return sum(noise_terms(parameters, gain_code, part).values())
+
+
+def noise_uvrms(parameters, gain_code=trim.GAIN_CODE_NOMINAL, part=None):
     """Rms output noise from 0 to 1 MHz: the mean variance of the four slots, which is the power of
     the 2 MS/s sequence."""
-    return float(1e6 * math.sqrt(noise_by_slot(parameters, gain_code).mean()))
+    return float(1e6 * math.sqrt(noise_by_slot(parameters, gain_code, part).mean()))

@@ -9,12 +9,13 @@ C {devices/opin.sym} -300 -370 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=vbn}
 C {devices/opin.sym} -300 -310 0 0 {name=p4 lab=cmref}
 C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=vcm}
-C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=vcmi}
-C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=vtrim_p}
-C {devices/opin.sym} -300 -190 0 0 {name=p8 lab=vtrim_n}
-C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -300 -130 0 0 {name=p10 lab=vss}
-T {bias from the 10 uA reference: cascoded NMOS copies, vbp diode, replica for cmref, resistor divider and two followers for vcm and vcmi} 0 -60 0 0 0.3 0.3 {}
+C {devices/opin.sym} -300 -250 0 0 {name=p11 lab=vcm_pin}
+C {devices/opin.sym} -300 -220 0 0 {name=p6 lab=vcmi}
+C {devices/opin.sym} -300 -190 0 0 {name=p7 lab=vtrim_p}
+C {devices/opin.sym} -300 -160 0 0 {name=p8 lab=vtrim_n}
+C {devices/iopin.sym} -300 -130 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -300 -100 0 0 {name=p10 lab=vss}
+T {bias from the 10 uA reference: cascoded NMOS copies, vbp diode, replica for cmref, resistor divider and followers for vcm, vcm_pin and vcmi} 0 -60 0 0 0.3 0.3 {}
 T {W=16 L=1 low-Vt: cascode gate diode, iref near 1.4 V} 60 305 0 0 0.2 0.2 {}
 T {W=4 L=2: reference diode, 10 uA} 960 305 0 0 0.2 0.2 {}
 T {W=4 L=2: 10 uA for vbp} 1860 305 0 0 0.2 0.2 {}
@@ -40,6 +41,13 @@ T {W=4 L=1 mirror} 60 2645 0 0 0.2 0.2 {}
 T {same as M17} 960 2645 0 0 0.2 0.2 {}
 T {C1, C2 2 pF: hold vcm and vcmi against switch kicks with the followers} 40 2900 0 0 0.2 0.2 {}
 T {same as C1} 940 2900 0 0 0.2 0.2 {}
+T {W=8 L=2: 20 uA tail, as M9; the pin's own follower, free of the load that the reset ties put on vcm} 60 3125 0 0 0.2 0.2 {}
+T {same as M10} 960 3125 0 0 0.2 0.2 {}
+T {same as M11} 1860 3125 0 0 0.2 0.2 {}
+T {same as M12} 60 3385 0 0 0.2 0.2 {}
+T {same as M13} 960 3385 0 0 0.2 0.2 {}
+T {L=97 (0.1 MOhm): with C3, a 75 ns filter that keeps the switching spikes on vcm_ref off the pin} 1840 3385 0 0 0.2 0.2 {}
+T {C3 0.5 pF: the filter's capacitor} 40 3645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=M1
 W=16
 L=1
@@ -307,3 +315,75 @@ C {devices/lab_pin.sym} 0 2890 0 1 {name=l89 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2860 0 0 {name=C2 model=cap_mim_m3_1 W=31.4728 L=31.4728 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2830 0 1 {name=l90 lab=vcmi}
 C {devices/lab_pin.sym} 900 2890 0 1 {name=l91 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=M19
+W=8
+L=2
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3050 0 1 {name=l92 lab=tc}
+C {devices/lab_pin.sym} -20 3080 0 0 {name=l93 lab=vbn}
+C {devices/lab_pin.sym} 20 3110 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 20 3080 0 1 {name=l95 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 3080 0 0 {name=M20
+W=8
+L=1
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 3050 0 1 {name=l96 lab=xc}
+C {devices/lab_pin.sym} 880 3080 0 0 {name=l97 lab=vcm_filtered}
+C {devices/lab_pin.sym} 920 3110 0 1 {name=l98 lab=tc}
+C {devices/lab_pin.sym} 920 3080 0 1 {name=l99 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 3080 0 0 {name=M21
+W=8
+L=1
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 3050 0 1 {name=l100 lab=vcm_pin}
+C {devices/lab_pin.sym} 1780 3080 0 0 {name=l101 lab=vcm_pin}
+C {devices/lab_pin.sym} 1820 3110 0 1 {name=l102 lab=tc}
+C {devices/lab_pin.sym} 1820 3080 0 1 {name=l103 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3340 0 0 {name=M22
+W=4
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3310 0 1 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} -20 3340 0 0 {name=l105 lab=xc}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l106 lab=xc}
+C {devices/lab_pin.sym} 20 3340 0 1 {name=l107 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 3340 0 0 {name=M23
+W=4
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 3310 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 880 3340 0 0 {name=l109 lab=xc}
+C {devices/lab_pin.sym} 920 3370 0 1 {name=l110 lab=vcm_pin}
+C {devices/lab_pin.sym} 920 3340 0 1 {name=l111 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1800 3340 0 0 {name=R6
+W=0.35
+L=97
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 3310 0 1 {name=l112 lab=vcm_ref}
+C {devices/lab_pin.sym} 1800 3370 0 1 {name=l113 lab=vcm_filtered}
+C {devices/lab_pin.sym} 1780 3340 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3600 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3570 0 1 {name=l115 lab=vcm_filtered}
+C {devices/lab_pin.sym} 0 3630 0 1 {name=l116 lab=vss}
