@@ -9,7 +9,7 @@ CORNER := tt
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQ_RTL := rtl/ulua_sequencer.sv
 
-.PHONY: all netlists seq seq-flow layout pex array-plan python test signoff sim demo speed fast crossings thd plots layout-plots clean
+.PHONY: all netlists seq seq-flow layout pex array-plan python test signoff sim demo speed fast crossings thd clocks plots layout-plots clean
 
 all: netlists seq layout pex
 
@@ -105,6 +105,10 @@ crossings: all python
 # THD at each corner without mismatch, with converged step control, outside CI
 thd: all python
 	signoff run benches/thd.toml
+
+# the trim pair and the zero-input offset on the digital and the pulse clock, outside CI
+clocks: all python
+	signoff run benches/clocks.toml
 
 # the datasheet's plots, from the prototype and the last sign-off run's tones_tt and trimmed values
 plots: python

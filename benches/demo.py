@@ -11,8 +11,14 @@ TONE = "bx x 0 v = '0.5 * (time > 2.5u ? sin(6.283185307 * 25k * (time - 2.5u)) 
 WINDOW = (8.5e-6, 48.5e-6)
 STOP = 48.7e-6
 # measured on the typical corner, one ngspice run on an otherwise idle core
-CPU_SECONDS_PER_MICROSECOND = 20
+CPU_SECONDS_PER_MICROSECOND = 15
 FOLDER = wholechip.ROOT / "build" / "demo"
+
+# the netlist that the sign-off simulates: the drawn cells from the project's extraction
+# (make pex), the bias, which is not drawn yet, from its schematic
+NETLISTS = [wholechip.ROOT / "build" / "pex" / f"{cell}.spice"
+            for cell in ("ulua_tg", "ulua_acc_array", "ulua_ota", "ulua_cmfb")]
+NETLISTS.append(wholechip.ROOT / "build" / "xschem" / "ulua_bias.spice")
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
 # the typical corner as plain ngspice sees it, without the sign-off tool
@@ -25,18 +31,18 @@ HEADER = f""".lib {KIT}/libs.tech/combined/sky130.lib.spice tt
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (FOLDER / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     (FOLDER / "header.spice").write_text(HEADER)
-    cells = [(wholechip.ROOT / "build" / "xschem" / f"{leaf}.spice").read_text()
-             for leaf in ("ulua_tg", "ulua_acc_array", "ulua_ota", "ulua_cmfb", "ulua_bias")]
+    cells = [netlist.read_text() for netlist in NETLISTS]
     cells.append(f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     (FOLDER / "cells.spice").write_text("\n".join(cells))
     os.environ.update(SIGNOFF_DIR=str(FOLDER), SIGNOFF_HEADER=str(FOLDER / "header.spice"),
                       SIGNOFF_NETLIST=str(FOLDER / "cells.spice"))
 
     minutes = STOP * 1e6 * CPU_SECONDS_PER_MICROSECOND / 60
-    print(f"simulating {STOP * 1e6:.1f} us of the whole circuit on transistors at tt, one ngspice run "
-          f"of about {minutes:.0f} minutes on one core; log in {FOLDER / 'demo.log'}", flush=True)
+    print(f"simulating {STOP * 1e6:.1f} us of the whole circuit on transistors at tt, the drawn cells "
+          f"extracted as the sign-off simulates them, one ngspice run of about {minutes:.0f} minutes on "
+          f"one core; log in {FOLDER / 'demo.log'}", flush=True)
     body = wholechip.chip(TONE, f"{STOP:.6g}", wholechip.trim_pins(0b10000, 0))
     samples = wholechip.held(wholechip.run("demo", body, outputs=("held.dat",)), "held.dat")
     fit = measure.fit_tone(samples.edge, samples.value, 25e3, start=WINDOW[0], stop=WINDOW[1])

@@ -145,7 +145,7 @@ def main():
         trims = wholechip.trim_pins(trim.encode_gain_code(gain_code), trim.encode_offset_code(offset_code))
         tone = [(25e3, INPUT_AMPLITUDE)]
         paired = [(frequency, INPUT_AMPLITUDE / 2) for frequency in wholechip.PAIRED_TONES]
-        tone_runs = [pool.submit(tone_piece, f"tone_25k_{piece}", tone, trims, piece, "pulse",
+        tone_runs = [pool.submit(tone_piece, f"tone_25k_{piece}", tone, trims, piece, "edge",
                                  measure.HOLD_VECTORS + (("i(vdd)",) if piece == 0 else ()))
                      for piece in range(TONE_PIECES)]
         settle_fast = pool.submit(settle.run, "settle_fast", TICK)

@@ -32,7 +32,7 @@ def main():
 
     settings = [(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0)),
                 (trim.encode_gain_code(gain_code), trim.encode_offset_code(offset_code))]
-    body = wholechip.chip("vx x 0 0", STOP, pins_over_time(settings), clock="digital")
+    body = wholechip.chip("vx x 0 0", STOP, pins_over_time(settings), clock=wholechip.DC_CLOCK)
     samples = wholechip.held(wholechip.run("zero", body, outputs=("held.dat",)), "held.dat")
     untrimmed, trimmed = (wholechip.window_mean(samples, *segment) for segment in SEGMENTS)
     print(f"offset_untrimmed_mv = {untrimmed * 1e3:.3f}")

@@ -1,6 +1,7 @@
-* The deck sets the path of the compiled RTL, for example
-* .param seq_vvp="$ROOT/build/seq/ulua_sequencer.vvp"
-* The path must be in lower case, because ngspice lowers the case of strings.
+* The deck sets the path of the compiled RTL relative to its run folder, for example
+* .param seq_vvp="../../build/seq/ulua_sequencer.vvp"
+* ngspice lowers the case of the whole deck, strings included, so an absolute path
+* breaks in a clone whose path has capitals.
 * A file that cannot be opened can leave ngspice waiting with no output, so a bench
 * using this include needs a time-out.
 

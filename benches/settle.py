@@ -25,8 +25,9 @@ def run(name, tick):
     x_source = (f"vx x 0 pwl(0 0.5 {times[0]:.6g} 0.5 {times[0] + 10e-9:.6g} -0.5 "
                 f"{times[1]:.6g} -0.5 {times[1] + 10e-9:.6g} 0.5)")
     trims = wholechip.trim_pins(trim.encode_gain_code(trim.GAIN_CODE_NOMINAL), trim.encode_offset_code(0))
+    # the pulse clock: on the edge clock settle_adb1 at ss_cold moved by 0.0028 % of its step
     body = wholechip.chip(x_source, f"{wholechip.RELEASE + 14.6e-6 * scale:.6g}", trims, save=SAVE,
-                          data=f"{name}.dat", tick=tick, accuracy="strict")
+                          data=f"{name}.dat", tick=tick, accuracy="strict", clock="pulse")
     folder = wholechip.run(name, body, outputs=(f"{name}.dat",))
     columns = measure.read_wrdata(folder / f"{name}.dat", vectors=SAVE)
     edges = measure.falling_edges(columns["time"], columns["ov"], measure.logic_high(columns["ov"]) / 2)

@@ -1,14 +1,19 @@
 * speed: the whole circuit for 10 us after release, timed by the caller
 .include "$ROOT/benches/ulua_bench.inc"
+* the compiled sequencer from the run folder, build/signoff/NAME/spec/speed/CORNER
+.param seq_vvp="../../../../../../build/seq/ulua_sequencer.vvp"
 .option klu
 
-* the supply ramps up over 1 us and the circuit leaves reset at 1.5 us
+* the supply ramps up over 1 us and the circuit leaves reset half a clock period after 1.5 us,
+* clocked as the benches clock it (benches/wholechip.py, clock_source)
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 10u
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+bclk clk_src 0 v = '{vdd} * ((time - 0.49n) / 31.25n - floor((time - 0.49n) / 31.25n) < 0.5 ? 1 : 0)'
+vedge edge 0 pwl(0 0 31.25n 1) r=0 td=0.5n
+redge edge 0 1k
 rclk clk_src clk 50
 xclk_in clk clk_d vdd 0 bench_logic_input
-vrst rst_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vrst rst_src 0 pwl(0 0 1.515625u 0 1.516625u {vdd})
 rrst rst_src rst_n 1k
 xrst_in rst_n rst_n_d vdd 0 bench_logic_input
 vcm_dac cm 0 {vdd/2}
@@ -37,7 +42,7 @@ xnext out_p out_n ov hold_p hold_n vdd 0 bench_next_stage
 
 .control
 save v(hold_p) v(hold_n) v(ov)
-set xtrtol=7
+set xtrtol=4
 tran 1n 11.5u 0 8n
 set wr_singlescale
 set wr_vecnames

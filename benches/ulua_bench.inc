@@ -6,8 +6,6 @@
 .include "$ROOT/spice/ulua_core.spice"
 .include "$ROOT/benches/seq_cosim.inc"
 
-.param seq_vvp="$ROOT/build/seq/ulua_sequencer.vvp"
-
 * the macro with its sequencer run from the RTL through d_cosim; clk_d and rst_n_d are digital
 .subckt bench_chip vdd vss iref clk_d rst_n_d in_p in_n out_p out_n out_valid dac_load vcm
 + gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0

@@ -5,8 +5,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from ulua import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,8 +74,8 @@ def header_value(name):
 def run(name, body, temp=None, vdd=None, outputs=()):
     """Write and run one deck in the bench's folder; fail on any ngspice error or missing output.
 
-    A run on the digital clock that Icarus reports as a time reversal is run once more on the
-    pulse clock, and its first log is kept beside the second."""
+    A run that Icarus reports as a time reversal is run once more on the pulse clock, and its
+    first log is kept beside the second."""
     try:
         return write_and_simulate(name, body, temp, vdd, outputs)
     except TimeReversal as error:
@@ -89,14 +87,30 @@ def run(name, body, temp=None, vdd=None, outputs=()):
 
 
 def on_pulse_clock(body):
-    match = re.search(r"d_osc\(cntl_array=\[-1 1\] freq_array=\[(\S+) ", body)
-    if not match:
-        raise SimulationError("a time reversal in a run that has no digital clock")
-    tick = 1 / float(match.group(1))
-    digital = clock_source("digital", tick)
-    if digital not in body:
-        raise SimulationError("the digital clock of the deck is not the one that clock_source writes")
-    return body.replace(digital, clock_source("pulse", tick))
+    for kind, pattern in (("digital", r"d_osc\(cntl_array=\[-1 1\] freq_array=\[(\S+) "),
+                          ("edge", r"^vedge edge 0 pwl\(0 0 (\S+) 1\)")):
+        match = re.search(pattern, body, re.MULTILINE)
+        if match:
+            tick = float(match.group(1)) if kind == "edge" else 1 / float(match.group(1))
+            clock = clock_source(kind, tick)
+            if clock not in body:
+                raise SimulationError(f"the {kind} clock of the deck is not the one that clock_source writes")
+            return body.replace(clock, clock_source("pulse", tick))
+    raise SimulationError("a time reversal in a run on the pulse clock")
+
+
+def sequencer_path(folder, root=ROOT):
+    """The compiled RTL as d_cosim opens it, relative to the run folder.
+
+    ngspice lowers the case of the deck, so an absolute path fails in a clone whose path has
+    capitals; the relative path holds only the project's own lower-case names."""
+    compiled = Path(root) / "build" / "seq" / "ulua_sequencer.vvp"
+    if not compiled.exists():
+        raise SimulationError(f"no compiled sequencer {compiled}, run make seq")
+    relative = os.path.relpath(compiled, Path(folder).resolve())
+    if relative != relative.lower():
+        raise SimulationError(f"the sequencer's path from {folder} has capitals: {relative}")
+    return relative
 
 
 def write_and_simulate(name, body, temp, vdd, outputs):
@@ -108,6 +122,7 @@ def write_and_simulate(name, body, temp, vdd, outputs):
         SOLVER,
         Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
         inline(ROOT / "benches" / "ulua_bench.inc"),
+        f'.param seq_vvp="{sequencer_path(folder)}"',
         body,
         ".end",
         "",
@@ -170,27 +185,38 @@ def held(folder, name):
 RELEASE = 1.5e-6
 SUPPLY = "vdd vdd 0 pwl(0 0 1u {vdd})"
 
-# 1 ns clock edges; a 3 ns edge saves 13 % of the time points, but the step across it blurs the
-# instant at which the sequencer sees the clock, which read as -74 dBc of THD
+# 1 ns edges on the pulse clock; a 3 ns edge saves 13 % of the time points, but the step across
+# it blurs the instant at which the sequencer sees the clock, which read as -74 dBc of THD
 CLOCK_EDGE = 1e-9
+
+# the instant in each period at which the clock crosses half the supply going up
+RISING_AT = 0.5e-9
 
 
 def clock_source(kind, tick):
-    """The bench clock: a pulse source through 50 ohm, or a digital clock that only the sequencer sees.
+    """The bench clock: a pulse or an edge clock through 50 ohm into the sequencer's clock input,
+    or a digital clock that only the sequencer sees.
 
-    The digital clock and its pacing source set two breakpoints a tick where the pulse sets
-    four, which saves about a quarter of the CPU, and leave numerical error near 1e-4 in the
-    held samples. It serves DC readings and the 5 and 50 kHz gains, never THD or settling. It starts high (init_phase
-    180), so its rising edges fall 0.5 ns after each period begins, where the pulse crosses
-    vdd/2."""
+    The pulse clock sets four breakpoints a period, each of which restarts the time step small.
+    The edge clock rises as a step exactly at a breakpoint that a sawtooth sets once a period,
+    and falls mid-period with no breakpoint, because the sequencer samples on rising edges
+    only; it takes three quarters of the pulse clock's Newton iterations and serves the 25 kHz
+    tones. The digital clock and its pacing source set two breakpoints a tick and serve the DC
+    readings, start-up and the 5 and 50 kHz gains, where the edge clock read the 5 kHz gain
+    0.057 dB off the converged setting (design notes, "The cost of a simulated microsecond").
+    It starts high (init_phase 180), so every clock rises 0.5 ns after its period begins."""
     if kind == "pulse":
         high = tick / 2 - CLOCK_EDGE
-        return "\n".join([
-            f"vclk clk_src 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {tick:.6g})",
-            "rclk clk_src clk 50",
-            "xclk_in clk clk_d vdd 0 bench_logic_input",
+        source = f"vclk clk_src 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {tick:.6g})"
+    elif kind == "edge":
+        # the step sits 10 ps before the breakpoint, so the time point on the breakpoint is high
+        phase = f"(time - {RISING_AT - 10e-12:.6g}) / {tick:.6g}"
+        source = "\n".join([
+            f"bclk clk_src 0 v = '{{vdd}} * ({phase} - floor({phase}) < 0.5 ? 1 : 0)'",
+            f"vedge edge 0 pwl(0 0 {tick:.6g} 1) r=0 td={RISING_AT:.6g}",
+            "redge edge 0 1k",
         ])
-    if kind == "digital":
+    elif kind == "digital":
         frequency = 1 / tick
         return "\n".join([
             "vclk_rate clk_rate 0 0",
@@ -203,30 +229,40 @@ def clock_source(kind, tick):
             f"vpace pace 0 pwl(0 1 0.1n 0 {tick:.6g} 1) r=0",
             "rpace pace 0 1k",
         ])
-    raise ValueError(f"no clock of kind {kind}")
+    else:
+        raise ValueError(f"no clock of kind {kind}")
+    return "\n".join([source, "rclk clk_src clk 50", "xclk_in clk clk_d vdd 0 bench_logic_input"])
 
 
 # step control: (lines before tran, largest step at the 32 MHz clock in ns). ngspice lowers trtol
-# to 1 for the co-simulated sequencer; the screening setting restores the default of 7 and lets
-# the step grow to a quarter of a clock period, which moves held samples by about 0.04 %. The
-# strict setting (settling) keeps trtol at 1 with 2 ns steps, and the converged setting, which
-# a further tightening no longer moves, adds reltol 1e-4 with 1 ns steps.
+# to 1 for the co-simulated sequencer. The screening setting takes it back up and lets the step
+# grow to a quarter of a clock period: to 7 on the pulse clock, whose breakpoints keep the
+# steps short, and to 4 on the edge clock, which reads held samples 0.2 mV off at 7 and
+# within 0.05 mV of the converged setting at 4. The strict setting (settling) keeps trtol at 1
+# with 2 ns steps, and the converged setting, which a further tightening no longer moves, adds
+# reltol 1e-4 with 1 ns steps.
 STEP_CONTROL = {
-    "screen": (["set xtrtol=7"], 8),
-    "strict": ([], 2),
-    "converged": (["option reltol=1e-4"], 1),
+    ("screen", "edge"): (["set xtrtol=4"], 8),
+    ("screen", "pulse"): (["set xtrtol=7"], 8),
+    ("screen", "digital"): (["set xtrtol=7"], 8),
+    ("strict", "edge"): ([], 2),
+    ("strict", "pulse"): ([], 2),
+    ("strict", "digital"): ([], 2),
+    ("converged", "edge"): (["option reltol=1e-4"], 1),
+    ("converged", "pulse"): (["option reltol=1e-4"], 1),
+    ("converged", "digital"): (["option reltol=1e-4"], 1),
 }
 
 
 def chip(x_source, stop, trims, save=("hold_p", "hold_n", "ov"), data="held.dat", tick=31.25e-9,
-         release=RELEASE, supply=SUPPLY, extra="", uic=False, accuracy="screen", clock="pulse"):
+         release=RELEASE, supply=SUPPLY, extra="", uic=False, accuracy="screen", clock="edge"):
     """One circuit: supply, 10 uA reference, the clock, release from reset, the DAC on x, the next stage."""
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in save)
 
     # rst_n rises half a clock period after the release time, so that it never races the
     # clock edge that would otherwise fall on the same instant
     rise = release + tick / 2
-    settings, largest_step = STEP_CONTROL[accuracy]
+    settings, largest_step = STEP_CONTROL[accuracy, clock]
     return "\n".join([
         supply,
         "iref vdd iref 10u",
@@ -268,14 +304,20 @@ PAIR_MINUS = (12.5e-6, 14.1e-6)
 PAIR_STOP = 14.2e-6
 
 
-def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None, tick=31.25e-9):
+# DC readings (the trim pair, the zero-input offset) run on the pulse clock: on the digital clock
+# the pair's gain read up to 0.037 % and its offset up to 0.15 mV away from it, more than a
+# tenth of an offset step (make clocks, design notes)
+DC_CLOCK = "pulse"
+
+
+def measure_pair(name, v_dc, gain_pins, offset_pins, temp=None, vdd=None, tick=31.25e-9, clock=DC_CLOCK):
     # the swap, the windows and the stop scale with the clock from release
     at = lambda time: time + (time - RELEASE) * (tick / 31.25e-9 - 1)
     x_source = f"vx x 0 pwl(0 {v_dc} {at(7.5e-6) * 1e6:.6g}u {v_dc} {at(7.51e-6) * 1e6:.6g}u {-v_dc})"
-    body = chip(x_source, f"{at(PAIR_STOP) * 1e6:.6g}u", trim_pins(gain_pins, offset_pins), tick=tick,
-                clock="digital")
-    folder = run(name, body, temp=temp, vdd=vdd, outputs=("held.dat",))
-    samples = held(folder, "held.dat")
+    body = chip(x_source, f"{at(PAIR_STOP) * 1e6:.6g}u", trim_pins(gain_pins, offset_pins), data=f"{name}.dat",
+                tick=tick, clock=clock)
+    folder = run(name, body, temp=temp, vdd=vdd, outputs=(f"{name}.dat",))
+    samples = held(folder, f"{name}.dat")
     return window_mean(samples, *map(at, PAIR_PLUS)), window_mean(samples, *map(at, PAIR_MINUS))
 
 
@@ -318,33 +360,16 @@ def tone_run(name, tones, trims, stop, clock, accuracy="screen"):
     return samples
 
 
-def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False, clock="pulse", accuracy="screen"):
+def tone_fit(frequency, trims, amplitude=0.5, harmonics=(), image=False, clock="edge", accuracy="screen"):
     """One 1 Vpp differential tone through the circuit, fitted on the next stage's samples.
 
-    Harmonics and the image need a whole period of the tone, which is built from two runs
-    side by side, so that no ngspice run exceeds 15 CPU minutes. Half a period of 25 kHz is
-    ten input periods, after which the circuit's own pattern repeats, so the second half of
-    a period is the first half of a run on the negated tone, placed half a period later. In
-    one 48.7 us run the second half matched the negated first half, less the offsets of the
-    polyphase outputs and of the delay blocks' alternate capacitors, to within about 30 uV."""
+    Harmonics and the image need a whole period of the tone in the window, the gain alone half
+    a period."""
     name = f"tone_{frequency / 1e3:g}k"
-    if not harmonics:
-        samples = tone_run(name, [(frequency, amplitude)], trims, GAIN_WINDOW[1], clock, accuracy)
-        return measure.fit_tone(samples.edge, samples.value, frequency, harmonics=(), image=image,
-                                start=GAIN_WINDOW[0], stop=GAIN_WINDOW[1])
-
-    half = 0.5 / frequency
-    if abs(half - (GAIN_WINDOW[1] - GAIN_WINDOW[0])) > 1e-9:
-        raise ValueError(f"half a period of {frequency:g} Hz is not the gain window")
-    first, second = in_parallel(
-        lambda: tone_run(f"{name}_first", [(frequency, amplitude)], trims, GAIN_WINDOW[1], clock, accuracy),
-        lambda: tone_run(f"{name}_second", [(frequency, -amplitude)], trims, GAIN_WINDOW[1], clock, accuracy))
-    edge = np.concatenate([first.edge, second.edge + half])
-    value = np.concatenate([first.value, second.value])
-    inside = lambda times, start, stop: (times >= start) & (times < stop)
-    keep = np.concatenate([inside(first.edge, *GAIN_WINDOW), inside(second.edge, *GAIN_WINDOW)])
-    return measure.fit_tone(edge[keep], value[keep], frequency, harmonics=harmonics, image=image,
-                            start=GAIN_WINDOW[0], stop=GAIN_WINDOW[1] + half)
+    stop = GAIN_WINDOW[0] + (1 / frequency if harmonics or image else 0.5 / frequency)
+    samples = tone_run(name, [(frequency, amplitude)], trims, stop, clock, accuracy)
+    return measure.fit_tone(samples.edge, samples.value, frequency, harmonics=harmonics, image=image,
+                            start=GAIN_WINDOW[0], stop=stop)
 
 
 def paired_gains(trims, amplitude=0.5, clock="digital"):

@@ -703,9 +703,50 @@ not ended after 42 CPU minutes, where the other crossings took 20 to 24, and was
 with the session. Both are listed in signoff/pending. The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
 plan's 60 dB. At the accumulator's feedback factor of 0.43 that is about 0.27 % of gain
 error a stage, and the trim at 27 C does not follow it to 125 C. Its cause was not
-analysed, and it is listed in signoff/pending until the trimmed rows are run at that
-crossing. Slow devices with fast passives (slow_fast_rc) take the least phase margin,
+analysed. Slow devices with fast passives (slow_fast_rc) take the least phase margin,
 68.1 degrees in the first delay block.
+
+The trimmed rows were then run at fast_hot_low for both mismatch samples, on the
+schematic cells as every crossing is, with ``signoff sim benches/crossings.toml trimmed
+--corner fast_hot_low -j 1`` at the sign-off run's screening step control and ``signoff
+sim benches/crossings.toml converged --corner fast_hot_low -j 2`` at the converged one of
+benches/thd.toml (tree of the complete noise estimate, on commit db34f76). The trim set
+gain codes 15 and 16 and offset codes 2 and -1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (limit), samples 1 and 2
+     - screening
+     - converged
+     - converged less screening
+   * - gain_err_25k (+/-0.2 dB)
+     - -0.0067, -0.0502
+     - -0.0097, -0.0567
+     - -0.0030, -0.0065
+   * - shape_5k, shape_25k, shape_50k (+/-0.25 dB)
+     - -0.0066, -0.0067, 0.0118 and -0.0228, -0.0502, -0.0270
+     - not run
+     -
+   * - image_475k (-30 dBc)
+     - -51.47, -51.72
+     - -50.39, -50.46
+     - 1.08, 1.26
+   * - thd_25k (-60 dBc)
+     - -74.57, -73.91
+     - -70.83, -71.62
+     - 3.74, 2.29
+   * - CPU s a sample
+     - 1,434, 1,340
+     - 2,411, 2,457
+     -
+
+Every row holds at that crossing with a wide margin, so the 58.6 dB of DC gain needs no
+mending and the row is no longer pending. The gain error stays within 0.06 dB because
+the trim finds the gain at 27 C on the same part, and the finite gain's share that it
+does not follow to 125 C is small against the 0.2 dB allowed. At the screening setting
+THD reads 2.3 to 3.7 dB better than converged, as at the sign-off corners.
 
 The KLU solver
 --------------
@@ -868,37 +909,83 @@ against the transistors' -0.07 dB. H(f) is the sum of the tap gains with the out
 hold, judged against the prototype with the same hold. Each unit capacitor gets its own
 mismatch draw, each OTA its offset, and the trim procedure of ulua/trim.py sets each
 draw's codes from the model's own swapped-sign reading; a draw that it rejects, or whose
-reading it refuses, fails. The noise of each slot is the accumulator's OTA, the kT/C of the
-summing node's reset charge and of every dumped tap, and each delay block's own kT/C and
-OTA noise carried through the taps that read it; the figure is the mean of the four
-slots, the power of the 2 MS/s sequence, which folds every OTA's band into 0 to 1 MHz.
+reading it refuses, fails.
+
+The output noise is an estimate from .noise and kT/C, because ngspice has no periodic
+noise analysis, and each source enters it once. Each slot's variance is the sum of the
+terms below, and the figure is the mean of the four slots, the power of the 2 MS/s
+sequence, which folds every OTA's band into 0 to 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Term
+     - What it holds
+   * - accumulator
+     - .noise of the accumulator in its transfer phase to 10 GHz: its OTA, its CMFB in
+       phase 2, its bias cell, every switch on its summing node and outputs and the next
+       stage's hold switches, with every offset-trim bit set, so that the trim references
+       and their switches reach the output as they do at the largest code
+   * - reset
+     - the summing node's reset charge, kT C over C_f^2 a side, with C the node's
+       capacitance without its dumped taps from the loop's beta
+   * - taps
+     - each dumped tap's sampled charge, kT C_i over C_f^2 a side
+   * - delay
+     - each delay block through the taps that read it: the 2 kT/C of its own capacitors,
+       its .noise in the flip phase less the share of the switches that sample it, and
+       what its CMFB's kT/C leaves at the read
+   * - cmfb
+     - what the accumulator CMFB's kT/C leaves as out_valid falls
+   * - sides
+     - common-mode noise through the difference of the two sides
+
+Every capacitor on the summing node shares its reset charge, so the noise that the trim
+capacitors' far plates hold as the reset opens is part of the reset term. A CMFB's two
+switched capacitors sample vcm less cmref apart, and the difference of their charges is
+a step of at most 2 kT/C_cm at the outputs when cm2 joins them at tick 9. The loop has
+settled that step to exp(-t beta omega_u) by the read, six ticks later in the accumulator
+and five in a delay block, and the common part of the two charges moves only the common
+mode. The references that the taps sample (vcmi on the top plates, vcm on the bottom
+plates in the dump) reach the differential output through the difference of the two
+sides' dumped taps over their feedback capacitors, and the accumulator CMFB's
+common-mode kT/C, at most kT/(2 C_cm), through the feedback capacitors' own difference.
+The bias currents and cmref reach it only through the OTA's and the CMFB's unequal
+halves, which the .noise of each place holds.
 
 The bench model (benches/model.py and its decks model_caps.sp, model_loop.sp,
 model_noise.sp, model_mismatch.sp) takes every parameter from simulations at its corner:
 the array's tap, feedback and trim capacitances with their wiring from the simulated
 extraction, the delay blocks' capacitors through the ulua_adb cell sized as
-spice/ulua_core.spice instantiates it, each OTA's loop gain with its place's loads
-(Middlebrook, at the corner and at 27 C, 1.8 V for the trim), .noise of each OTA in its
-transfer configuration from 10 Hz to 10 GHz, four fixed seeds of sixteen OTA offset cells
-and 64 unit capacitors, and one 25 kHz half-period run of the whole circuit at mid-code
-trims for the transistors' gain. It draws 500 parts with a fixed seed.
+spice/ulua_core.spice instantiates it, the CMFB's switched capacitor as the capacitance
+from cmc to an output in phase 2 less that in phase 1, each OTA's loop gain with its
+place's loads (Middlebrook, at the corner and at 27 C, 1.8 V for the trim), .noise of
+each OTA place from 10 Hz to 10 GHz and of vcm and vcmi, four fixed seeds of sixteen OTA
+offset cells and 64 unit capacitors, and one 25 kHz half-period run of the whole circuit
+at mid-code trims for the transistors' gain. ngspice writes every noise generator's
+integrated share, and the bench adds them by instance, so it reads the samplers', the
+CMFB's and the bias cell's shares of each place apart. It draws 500 parts with a fixed
+seed and prints each noise term, and the sides term again for the worst of the drawn
+parts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 32 17 17 17 17
 
-   * - ``signoff sim signoff/ulua.toml model``, commit cc5f2f3
+   * - ``signoff sim signoff/ulua.toml model`` with the complete estimate, changes on
+       commit db34f76 (model, uVrms unless given)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - noise_uvrms (350)
-     - 294.5
-     - 327.7
-     - 261.7
-     - 273.1
+     - 288.5
+     - 321.0
+     - 258.5
+     - 268.3
    * - yield_pct (95, judged at ss_hot)
-     - 99.6
+     - 99.8
      - 100
      - 99.4
      - 99.4
@@ -906,24 +993,137 @@ trims for the transistors' gain. It draws 500 parts with a fixed seed.
      - 0.0228
      - 0.0260
      - 0.0218
-     - 0.0338
+     - 0.0339
+   * - accumulator term
+     - 213.0
+     - 233.9
+     - 181.9
+     - 199.5
+   * - reset term
+     - 100.4
+     - 105.0
+     - 79.2
+     - 98.4
+   * - taps term
+     - 69.0
+     - 73.8
+     - 56.5
+     - 65.8
+   * - delay term
+     - 151.7
+     - 178.5
+     - 155.8
+     - 134.7
+   * - cmfb term
+     - 0.013
+     - 0.090
+     - 0.008
+     - 0.001
+   * - sides term, nominal and worst of the 500 drawn parts
+     - 0.81, 0.96
+     - 0.75, 0.91
+     - 0.61, 0.73
+     - 0.89, 1.03
+   * - samplers' share taken out of ADB1's and ADB2's .noise
+     - 61.9, 38.8
+     - 68.2, 42.3
+     - 43.3, 26.3
+     - 53.4, 34.2
+   * - CMFB's share of the .noise of the accumulator, ADB1 and ADB2
+     - 15.7, 18.9, 31.7
+     - 16.8, 20.6, 32.6
+     - 10.6, 13.8, 19.1
+     - 14.1, 16.2, 29.0
+   * - offset-trim path's share of the accumulator's .noise (bias cell and trim switches)
+     - 16.9
+     - 20.8
+     - 17.9
+     - 13.7
 
-The noise has the least margin at ss_hot. The accumulator's beta reads 0.29 to 0.30, not
+The noise has the least margin at ss_hot. The accumulator's beta reads 0.27 to 0.30, not
 the plan's 0.43, because the OTA's input capacitance counts at DC, so its OTA noise
-reaches the output with more gain, and integrating each delay block's output noise to
-10 GHz may count part of its sampling switches' noise twice. CMFB and bias noise are left
-out, one accumulator loop (its heaviest slot) serves every slot and code, and the loops at
-the test condition use the corner's process without mismatch. The unit spread reads
-0.10 % and the OTA offset sigma 0.82 to 0.84 mV. With the first delay block's capacitors
-entered a hundred times too small (tests/faults/adb1_caps_small.patch, one ``signoff
-sim`` at tt on a patched copy, before the delay-block gain above was corrected) the bench
-read 0.0226 pF for them and noise_uvrms 800, 840 when the corrected model is applied to
-that run's parameters. The faults check (``signoff run signoff/ulua.toml --only
-faults`` on a clean clone of commit e85ba47, stopped once the fault's own runs had ended)
-read 658.9 (ss_cold) to 1189.9 uVrms (ff_cold) with the patch, so the row catches it. The
-first run's yield and gain difference are not
-meaningful, since single-pole settling with ADB1's beta of 0.011 overstates the tracking
-taps' error that the transistors do not show.
+reaches the output with more gain. The next stage's hold switches reach the
+accumulator's output with 36 uVrms at tt and stay in the estimate, because no term
+counts the next stage's own kT/C. One accumulator loop (its heaviest slot) serves every
+slot and code, each delay block's .noise comes from its heaviest slot, whose load gives
+the least OTA noise, and the loops at the test condition use the corner's process
+without mismatch. The bias cell's share of the delay blocks' .noise is 0.05 to 0.13
+uVrms. The unit spread reads 0.10 % and the OTA offset sigma 0.80 to 0.84 mV. The
+bench's four runs took 477 (ss_hot), 596 (tt), 517 (ss_cold) and 536 CPU s (ff_cold),
+most of it the whole-circuit tone.
+
+With the first delay block's capacitors entered a hundred times too small
+(tests/faults/adb1_caps_small.patch, one ``signoff sim`` at tt on a patched copy, before
+the delay-block gain above was corrected) the bench read 0.0226 pF for them and
+noise_uvrms 800, 840 when the corrected model is applied to that run's parameters. The
+faults check (``signoff run signoff/ulua.toml --only faults`` on a clean clone of commit
+e85ba47, stopped once the fault's own runs had ended) read 658.9 (ss_cold) to 1189.9
+uVrms (ff_cold) with the patch, so the row catches it. With the complete estimate, one
+``signoff sim`` at ss_hot on a patched copy read 0.0271 pF for the capacitors,
+noise_uvrms 803.0, yield_pct 0.0 and model_gain_diff_db -2.4686 (model -2.6010 dB,
+transistors -0.1323 dB) in 426 CPU s. The yield row alone would thus catch the slip at a
+quarter of the faults check's cost, but only through the model's gain. With ADB1's beta at
+0.0124 the model's single-pole settling puts every draw's gain beyond the trim's reach,
+which the transistors do not show, so the trim rejects all 500 draws. The noise row
+catches the slip through the kT/C that it raises, and the fault stays listed against it.
+
+The delay blocks' samplers counted twice in the noise
+-----------------------------------------------------
+
+The first estimate added each delay block's .noise, integrated to 10 GHz at its output,
+to the kT/C of the taps that read it. model_noise.sp holds a delay block in its flip
+phase with the capacitors that sample it in its heaviest slot on its output, their
+switches closed. Those switches' noise reaches the block's output through the loop's
+output impedance, which rises past the loop's bandwidth, and the taps' kT C_i already
+holds all of it as it is left on their own capacitors, so that share was counted twice.
+The block's own sampling switches are not in the deck, so its 2 kT/C was counted once,
+and the noise of its flip switches, which the taps read in the flip phase, belongs to the
+.noise alone. The noise deck now writes every generator's integrated share, the bench
+adds the shares of the sampling branches (xl1p and xl1n, xl2p and xl2n of
+model_places.inc), and the model takes them out of the block's .noise: 61.9 of ADB1's
+164.0 uVrms and 38.8 of ADB2's 268.6 at tt. On the parameters of the four runs above,
+the first estimate's equations read 294.0 (tt), 327.0 (ss_hot), 261.5 (ss_cold) and
+272.7 uVrms (ff_cold), and the complete estimate 288.5, 321.0, 258.5 and 268.3 (model).
+The earlier run of commit cc5f2f3 read 294.5, 327.7, 261.7 and 273.1, and the rest of the
+difference comes from the deck's offset trims (below).
+
+CMFB and bias noise in the estimate
+-----------------------------------
+
+The first estimate left the CMFB's and the bias's noise out by its own account. The
+.noise of each place already held both as far as they act in its transfer phase, because
+each place has its own CMFB in phase 2 and its own bias cell. At tt the CMFB gives 15.7
+(accumulator), 18.9 (ADB1) and 31.7 uVrms (ADB2) of it, through its switches on one
+output each, and the bias cell 0.06 and 0.12 uVrms in the delay blocks, since the
+references and the bias currents act on both sides alike. What the estimate lacked were the CMFB's sampled
+charges, the trim references and the unequal sides, and each is now a term of its own or
+part of the accumulator's .noise (the error model above).
+
+The CMFB's kT/C is little, as a balanced CMFB's should be. Its difference between the
+sides is settled out by the read, 0.001 to 0.090 uVrms at the output (the cmfb term,
+with C_cm of 0.18 to 0.24 pF), and its common part moves the differential output only
+through the 0.28 % by which the extracted feedback capacitors of the two sides differ. The references through the unequal sides give 0.61 to 0.89
+uVrms, and at most 1.03 uVrms (ff_cold) over the 500 drawn parts.
+
+The trim references reach the output only through a set offset-trim bit, and the noise
+deck's accumulator had every bit parked on vcm. It now sets every bit, where the ladder's
+two short resistors between vtrim_p and vtrim_n give 9.7 uVrms and the whole trim path
+with its six closed gates 16.9 uVrms at tt, through the loop's own bandwidth. The deck
+run by hand on the tt run's header and netlist read the accumulator's .noise as 213.4
+uVrms with the bits parked and 213.0 with every bit set, because the trim path replaces
+the parked gates, whose share is about the same.
+
+The model bench's offset trims switched on the summing node
+-----------------------------------------------------------
+
+model_places.inc put each side's lumped offset trims behind a transmission gate on the
+summing node, with the far plate on vcm. The accumulator has the capacitors on the
+summing node and the gates on their far plates, to vcm when a bit is parked and to the
+side's trim bus when it is set, and the bus reaches the trim references through the sign
+and transfer gates. The deck now wires them so, with every gate of the trim path. The
+summing node lost the gate's junctions, and at tt beta_acc moved from 0.2852 to 0.2859,
+yield_pct from 99.6 to 99.8 % (one rejected draw less) and model_gain_diff_db not at
+all (0.0228 dB), between the run of commit db34f76 and that of the complete estimate.
 
 The sequencer through the stock flow
 -----------------------------------
@@ -978,12 +1178,101 @@ control's, in the sequencer's flip-flops, and not the logic's; the tighter run t
 33 CPU minutes against 9. The power bench does not yet check the schedule, and the fast
 bench's power run was not repeated at the tighter setting.
 
+The vcm pin left vdd/2 in reset
+-------------------------------
+
+``signoff sim signoff/ulua.toml startup --corner tt`` of commit db34f76 left the vcm pin,
+and every OTA output tied to it, 0.23 V from vdd/2 at release. The two decks of that run,
+rerun by hand to 6 us with each corner's header and the bias and output-stage currents
+saved, read the pin at release (V, whole circuit with the accumulator's cells extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd/2
+     - From empty capacitors
+     - From charged capacitors
+   * - tt
+     - 0.900
+     - 0.673
+     - 1.127
+   * - ss_hot
+     - 0.810
+     - 0.525
+     - 0.526
+   * - ss_cold
+     - 0.810
+     - 1.482
+     - 1.610
+   * - ff_cold
+     - 0.990
+     - 0.912
+     - 1.276
+
+In reset each CMFB holds its OTA's cmc on cmref, so the output stages run open-loop, and
+the reset gates join all six outputs to vcm. The difference between each PMOS load, set by
+cmref, and its NMOS driver, set by the first stage, flows into the vcm follower, which can
+source or sink no more than its 20 uA tail. With the supply up the six outputs sank 14 uA
+at tt (2.2 to 2.6 uA each at 0.67 V), more as vcm rises. The supply ramp does worse. At tt
+the low-Vt drivers conduct from about 0.95 V of supply, before the regular-Vt loads, and
+pulled vcm down to 25 mV. At ss_cold the first stages have no headroom below about 1.5 V
+while the loads already conduct, so the outputs pulled vcm to the supply, the capacitors
+between vcm and vcmi dragged vcmi above the input pairs' range, and the delay blocks stayed
+latched with their outputs at the supply until 5.4 us (empty) or past release (charged).
+Recovery is slow because a change of vcm couples through the CMFB capacitors into cmref
+and so into all six PMOS loads. At tt vcm rose 72 mV/us with 5 uA left to charge it,
+about 70 pF, and cmref sat 2.5 mV above its running value while vcm rose and 6 mV below
+while it fell.
+
+The CMFB cannot set the outputs in reset, because it removes a third of its error each
+slot and the shortest reset is one slot, and a net that six open-loop output stages pour
+tens of uA into would need a driver of about 100 ohm to stay within a few mV. The pin
+therefore has its own follower in the bias (M19 to M23, a copy of M9 to M13, 20 uA), and
+the core's reference is now the net vcm_core. The new follower's input comes from vcm_ref
+through R6 and C3 (0.1 MOhm, 0.5 pF). Without that filter the pin copied the spikes of up
+to 25 mV that reach vcm_ref in ticks 3 and 6 of a slot, together with the kicks on the
+core's net, and moved by 27 mV peak to peak while running at tt, against 17 mV on the
+shared net before. The follower's loop has 61 to 68 degrees of phase margin at the four
+corners with only the pin's 50 fF wire estimate as load (a scratch AC deck of the bias,
+not kept).
+
+``signoff sim signoff/ulua.toml startup`` of the mended tree then read, at tt, ss_hot,
+ss_cold and ff_cold:
+
+* vcm_release_mv 3.73, 2.78, -1.03 and 5.42, which is the follower's own offset and
+  vcm_ref's 1 mV above vdd/2;
+* startup_us 6.5, 7.5, 9.0 and 6.5, as before;
+* dc_read_v 0.24807, 0.24805, 0.24829 and 0.24762.
+
+The pin is within 1 % of its final value from 5.04 us at tt, 5.08 us at ss_hot and 5.01 us
+at ff_cold, and moves 1.5 mV peak to peak while running at tt. At ss_cold it is within
+2 mV of vdd/2 from 5.25 us to release, but moves by up to 12 mV after release while the
+latched delay blocks recover, and is within 1 % from 7.1 us. ``signoff sim`` at tt of
+settle read settle_acc, settle_adb1 and settle_adb2 0.0096, 0.0033 and 0.005 % (0.0095,
+0.0033 and 0.0049 % in the run of commit 7c0ea1d), and of ota_ac 73.9, 90.4, 84.7 and
+91.9 degrees, as in that run. The follower adds 20 uA. The power bench's run at tt stopped
+because out_valid fell five times in its window, the kit-transistor sequencer's slip at
+the screening step control (see the 4 MS/s mode above); the average over its window
+reads 1.1106 mW in all and 1.0781 mW for the analog part, against 1.0772 and 1.0435 mW
+in the run of commit db34f76, which passed.
+
+The core's side is not mended: vcm_core and the OTA outputs still sit where the table puts
+them at release, and at ss_cold the delay blocks still start latched. Every common mode
+recovers after release within the startup figure, as it did before. Holding them in reset
+would need the output stages balanced by a loop, or a far stronger driver on vcm_core.
+
 A project path with capitals
 ----------------------------
 
 ngspice lowercases the deck, the quoted path of the sequencer's compiled RTL included, so
 in a clone under a folder with capitals in its name (``/tmp/ci.Ox9j``) every co-simulated
 run lost its sequencer: Icarus could not open the file, out_valid never fell, and the
-trimmed and offset benches stopped at their first reading with "0 held samples". The
-project must therefore sit on a path without capitals until the benches hand the
-sequencer's file to d_cosim by a path that ngspice does not touch.
+trimmed and offset benches stopped at their first reading with "0 held samples". Each
+whole-circuit deck now hands d_cosim the compiled RTL by its path relative to the run
+folder (``wholechip.sequencer_path``), which holds only the project's own lower-case names,
+and a bench refuses to run when that path would still carry a capital.
+tests/test_cosim_path.py runs a co-simulated deck from a clone whose folder is named
+``Clone.Ox9j`` and checks that out_valid falls every 500 ns; with the absolute path in its
+place the same test ran into its time-out, because ngspice waits when Icarus cannot open
+the file.

@@ -121,8 +121,6 @@ built, together with ngspice 45, xschem, Icarus Verilog, Yosys, Magic, Netgen, K
 with OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. Python needs numpy and scipy, and matplotlib and pytest for the plots and
 tests. Every make target that runs Python first installs the package with those extras
 (`python3 -m pip install -e ".[plot,test]"`), so nothing has to be installed by hand.
-The clone's path must contain no capital letters, because ngspice lowercases the path of
-the sequencer's compiled RTL that the whole-circuit decks hand to Icarus.
 
 The main job simulates the whole circuit on transistors at the typical corner with a
 1 Vpp differential 25 kHz tone, prints its gain against the prototype, its 475 kHz image
@@ -143,7 +141,8 @@ make test
 signoff/ulua_acc.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending` with its reason. `make crossings` runs each block's shortest bench at
 the crossings of the supply, temperature and process ranges that the sign-off corners
-leave out, and `make thd` runs the trimmed 25 kHz tone of every corner, without mismatch,
+leave out, and the trimmed tones of both mismatch samples at ff, 1.62 V and 125 C, where
+the OTA's DC gain is lowest. `make thd` runs the trimmed 25 kHz tone of every corner, without mismatch,
 with converged step control. Both run outside CI; their results are in doc/design_notes.rst.
 `make fast` runs the 4 MS/s stretch mode (64 MHz clock) at typical, outside CI; its
 figures and standing are in doc/datasheet.rst. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS at
