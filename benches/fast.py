@@ -35,8 +35,6 @@ SAMPLES_PER_PIECE = round(PIECE * OUTPUT_RATE)
 TONE_PIECES = 4
 PAIRED_PIECES = 2
 
-POWER_WINDOW = tuple(after_release(time) for time in power.WINDOW)
-POWER_STOP = after_release(5.55e-6)
 ANALOG_WINDOW = (WINDOW_START, WINDOW_START + 1e-6)
 
 
@@ -63,49 +61,6 @@ def tone_piece(name, tones, trims, piece, clock, save=measure.HOLD_VECTORS):
 def joined(pieces):
     return (np.concatenate([samples.edge for samples, _ in pieces]),
             np.concatenate([samples.value for samples, _ in pieces]))
-
-
-def mean_supply_current(path, window):
-    """Supply current averaged over one input period, of a sequencer whose out_valid falls once
-    a slot from release to the end of the record."""
-    columns = measure.read_wrdata(path, vectors=("i(vdd)", "ov"))
-    time, current = columns["time"], -columns["i(vdd)"]
-    inside = (time >= window[0]) & (time <= window[1])
-    if time[-1] < window[1] or inside.sum() < 100:
-        raise measure.MeasurementError(f"{path} does not cover {window[0]:.3g} to {window[1]:.3g} s")
-
-    # four falls in the window alone pass a sequencer that slips ticks, so every slot is checked
-    falls = measure.falling_edges(time, columns["ov"], measure.logic_high(columns["ov"]) / 2)
-    spacing = np.diff(falls[falls > wholechip.RELEASE]) / TICK
-    slipped = np.flatnonzero(np.abs(spacing - 16) > 0.25)
-    if not len(spacing) or len(slipped):
-        where = ", ".join(f"{falls[falls > wholechip.RELEASE][i] * 1e6:.4f}" for i in slipped[:4])
-        raise measure.MeasurementError(f"{path}: out_valid does not fall once a slot (16 ticks), "
-                                       f"{len(slipped)} of {len(spacing)} spacings differ, after {where} us")
-    if np.count_nonzero((falls >= window[0]) & (falls <= window[1])) != 4:
-        raise measure.MeasurementError(f"{path}: out_valid does not fall four times in one input period")
-    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    if not np.isfinite(mean) or mean <= 0:
-        raise measure.MeasurementError(f"{path}: supply current {mean} is not a positive draw")
-    return float(mean)
-
-
-def replaced(text, old, new):
-    if text.count(old) != 1:
-        raise wholechip.SimulationError(f"the power deck holds {text.count(old)} copies of {old!r}")
-    return text.replace(old, new)
-
-
-def interp_current():
-    """power.py's deck with the synthesised sequencer as transistors, on the faster clock."""
-    trims = wholechip.trim_pins(0b10000, 0)
-    deck = power.INTERP.format(root=wholechip.ROOT, tone=power.TONE, trims=trims, stop=f"{POWER_STOP * 1e6:.6g}u")
-    deck = replaced(deck, "pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)",
-                    f"pulse(0 {{vdd}} 0 1n 1n {(TICK / 2 - 1e-9) * 1e9:.6g}n {TICK * 1e9:.6g}n)")
-    deck = replaced(deck, " 0 8n\n", f" 0 {8 * SCALE:.6g}n\n")
-    kit = f".include {power.KIT_CELLS}\n"
-    folder = wholechip.run("interp", kit + deck, outputs=("supply.dat",))
-    return mean_supply_current(folder / "supply.dat", POWER_WINDOW)
 
 
 def settling_pct(fast_run, slow_run):
@@ -136,7 +91,7 @@ def main():
     pool = ThreadPoolExecutor(max_workers=RUNS_AT_ONCE)
     try:
         trimming = pool.submit(wholechip.trim_at_test, V_DC, TEST_TEMP, TEST_VDD, TICK)
-        interp = pool.submit(interp_current)
+        logic = pool.submit(power.logic_current, TICK)
         gain_code, offset_code = trimming.result()
         print(f"trim_gain_code = {gain_code}")
         print(f"trim_offset_code = {offset_code}")
@@ -169,7 +124,7 @@ def main():
         gain_25k = measure.gain_db(fit.amplitude, INPUT_AMPLITUDE, 25e3, output_rate=OUTPUT_RATE)
         lines += [f"shape_25k_db = {gain_25k:.4f}", f"gain_err_25k_db = {gain_25k:.4f}",
                   f"image_dbc = {measure.image_dbc(fit):.2f}", f"thd_25k_dbc = {measure.thd_dbc(fit):.2f}"]
-        analog = mean_supply_current(pieces[0][1] / "tone_25k_0.dat", ANALOG_WINDOW)
+        analog = power.supply_current(pieces[0][1] / "tone_25k_0.dat", "i(vdd)", "ov", ANALOG_WINDOW, TICK)
         lines.append(f"power_analog_mw = {analog * vdd * 1e3:.4f}")
     except FAILURES as error:
         failures.append(str(error))
@@ -192,10 +147,10 @@ def main():
         failures.append(str(error))
 
     try:
-        total = interp.result()
-        lines.append(f"power_mw = {total * vdd * 1e3:.4f}")
+        current = logic.result()
+        lines.append(f"power_logic_mw = {current * vdd * 1e3:.4f}")
         if analog is not None:
-            lines.append(f"power_logic_mw = {(total - analog) * vdd * 1e3:.4f}")
+            lines.append(f"power_mw = {(analog + current) * vdd * 1e3:.4f}")
     except FAILURES as error:
         failures.append(str(error))
     pool.shutdown()

@@ -92,6 +92,51 @@ def test_read_instant_past_the_record_is_left_out(bench_record):
     assert held.value == pytest.approx([0.2])
 
 
+# schedule and supply current
+
+def out_valid(slot_ticks, vdd=1.8, points_per_tick=16):
+    """out_valid high from tick 4 to tick 15 of each slot, the slots of the given lengths."""
+    starts = np.concatenate([[0], np.cumsum(slot_ticks)])
+    time = np.arange(starts[-1] * points_per_tick + 1) * TICK / points_per_tick
+    ticks = time / TICK
+    level = np.zeros_like(time)
+    for start in starts[:-1]:
+        level[(ticks >= start + 4) & (ticks < start + 15)] = vdd
+    return time, level
+
+
+def test_a_regular_schedule_passes():
+    time, level = out_valid([16] * 8)
+    measure.check_slots(time, level, TICK, 2 * SLOT, 6 * SLOT)
+    measure.check_slots(time, level, TICK, 0.3 * SLOT, 7.3 * SLOT)
+
+
+def test_a_slipped_tick_raises():
+    time, level = out_valid([16, 16, 17, 15, 16, 16, 16, 16])
+    with pytest.raises(MeasurementError, match="rises 4 times .* 16.00, 17.00, 15.00 ticks apart"):
+        measure.check_slots(time, level, TICK, 1 * SLOT, 5 * SLOT)
+    measure.check_slots(time, level, TICK, 4 * SLOT, 8 * SLOT)
+
+
+def test_a_stopped_schedule_raises():
+    time, level = out_valid([16] * 8)
+    level[time > 4 * SLOT] = 0
+    with pytest.raises(MeasurementError, match="rises 3 times"):
+        measure.check_slots(time, level, TICK, 1 * SLOT, 7 * SLOT)
+    with pytest.raises(MeasurementError, match="no spacing"):
+        measure.check_slots(time, level, TICK, 3.5 * SLOT, 7 * SLOT)
+
+
+def test_mean_supply_current():
+    time = np.linspace(0, 4e-6, 4001)
+    current = 1e-3 + 2e-4 * np.sin(2 * np.pi * time / 1e-6)
+    assert measure.mean_current(time, current, 1e-6, 3e-6) == pytest.approx(1e-3, rel=1e-6)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        measure.mean_current(time, current, 3e-6, 5e-6)
+    with pytest.raises(MeasurementError, match="positive draw"):
+        measure.mean_current(time, -current, 1e-6, 3e-6)
+
+
 # tone fit
 
 def tone_samples(time, frequency, dc, amplitude, harmonics, image):

@@ -87,6 +87,39 @@ def falling_edges(time, level, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def rising_edges(time, level, threshold):
+    return falling_edges(time, -np.asarray(level, dtype=float), -threshold)
+
+
+def check_slots(time, level, tick, start, stop, ticks=16):
+    """Raise unless out_valid rises once and falls once every slot of `ticks` ticks from start to stop.
+
+    Each spacing must be within a quarter tick of the slot, and neither end of the window may
+    lie more than a slot from its nearest edge."""
+    threshold = logic_high(level) / 2
+    slot = ticks * tick
+    for kind, edges in (("rises", rising_edges(time, level, threshold)),
+                        ("falls", falling_edges(time, level, threshold))):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        spacing = np.diff(inside) / tick
+        if (len(inside) < 2 or inside[0] - start > slot + tick / 4 or stop - inside[-1] > slot + tick / 4
+                or np.any(np.abs(spacing - ticks) > 0.25)):
+            found = ", ".join(f"{value:.2f}" for value in spacing) or "no spacing"
+            raise MeasurementError(f"out_valid {kind} {len(inside)} times from {start * 1e6:.4g} to "
+                                   f"{stop * 1e6:.4g} us, {found} ticks apart, not every {ticks}")
+
+
+def mean_current(time, current, start, stop):
+    """Mean of a supply current over a window, by the trapezoid rule."""
+    inside = (time >= start) & (time <= stop)
+    if time[-1] < stop or inside.sum() < 100:
+        raise MeasurementError(f"the record does not cover {start * 1e6:.4g} to {stop * 1e6:.4g} us")
+    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    if not np.isfinite(mean) or mean <= 0:
+        raise MeasurementError(f"supply current {mean} is not a positive draw")
+    return float(mean)
+
+
 @dataclass
 class HeldSamples:
     edge: np.ndarray
