@@ -103,9 +103,8 @@ lists every row that is not met or not built.
      - -0.83 to 1.12 mV (before trim -5.62 to 5.52 mV)
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
-     - 1.077, 1.044 and 0.034 mW; the sequencer as kit transistors slipped one tick in
-       that run at the screening step control, and a rerun at reltol 1e-4 and 0.5 ns steps
-       kept its schedule and read 0.16 % less (design notes)
+     - 1.078, 1.046 and 0.032 mW, the sequencer in a run of its own at reltol 1e-4
+       (``signoff sim`` of the power bench on the tree after commit db34f76, design notes)
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -239,14 +238,16 @@ The 4 MS/s mode
 ---------------
 
 With a 64 MHz clock (4 MS/s out, 1 MS/s in) the whole circuit at tt, trimmed at the fast
-rate, read (``make fast`` with the bench of commit 0fc3c40, outside CI, extracted accumulator
-cells; stretch rows, which gate nothing): shape 0.013 (5 kHz), 0.014 (25 kHz) and 0.024 dB (50 kHz) against
-+/-0.25, gain error 0.014 dB against +/-0.2, the 975 kHz image at -56.2 dBc against -30,
-THD -77.2 dBc (screening value) against -60, and worst settling 0.045 % (ADB2; ADB1
-0.007 %, accumulator 0.021 %) against 0.1 %. The mode's power was not measured: the
-synthesised sequencer as kit transistors slipped ticks at 64 MHz at the screening step
-control, so the bench stops on its power reading; the analog supply's share in a 25 kHz run with the sequencer simulated from
-its RTL read 1.049 mW.
+rate, read (``make fast`` with the bench of commit 0fc3c40, outside CI, extracted
+accumulator cells; stretch rows, which gate nothing): shape 0.013 (5 kHz), 0.014 (25 kHz)
+and 0.024 dB (50 kHz) against +/-0.25, gain error 0.014 dB against +/-0.2, the 975 kHz
+image at -56.2 dBc against -30, THD -77.2 dBc (screening value) against -60, and worst
+settling 0.045 % (ADB2; ADB1 0.007 %, accumulator 0.021 %) against 0.1 %. The mode's power
+was not measured in that run, because the synthesised sequencer as kit transistors slipped
+ticks at 64 MHz at the screening step control. The analog supply's share in a 25 kHz run
+with the sequencer simulated from its RTL read 1.049 mW. The bench now takes the
+sequencer's current from a run of its own at reltol 1e-4, which kept 16 ticks at 64 MHz at
+tt and read 0.065 mW (by hand, outside the bench), and has not been run again.
 
 Sequencer
 ---------

@@ -619,6 +619,163 @@ the last commit that changed a bench (cecaa7a) was made: its start-up reading wa
 commit fa3f2b1, its settle bench was run at tt and at the four crossings, and its split
 THD runs at tt and in ``make thd``, but the benches were not run together.
 
+The cost of a simulated microsecond
+-----------------------------------
+
+The speed deck (``benches/speed.sp``, 10 us after release, extracted cells, KLU, signoff's
+.spiceinit) was profiled at tt before any cut was taken. Its rst_n had risen on a clock
+edge, so it now rises half a clock period later, as in the benches. Each variant ran as a
+copy of the deck that ``signoff sim benches/speed.toml speed --corner tt`` writes, up to
+five side by side on the 8 cores, with the helpers' simulations on the same machine, so
+CPU seconds move with the load by up to a third and the Newton iterations are the figure
+to compare. The held samples are set against the same deck at the converged setting on
+the pulse clock (reltol 1e-4, trtol 1, 1 ns steps).
+
+With the pulse clock a tick held 29.4 time points: 6.7 in the 1.6 ns after the rising
+edge, 8.2 around the falling edge, where nothing on chip moves, and 14.5 elsewhere. Ticks
+in which a phase switches held 32 to 36 points and idle ticks 24. 4 % of the points were
+rejected, a point took 3.1 Newton iterations, and of the 202 s of analysis 144 s went to
+loading the matrix (ngspice counts the devices' evaluation in it), 19 s to factoring,
+4 s to solving and 14 s to truncation checks. A sampled profile of 3.5 us of the same
+deck put 84 % of the CPU in ngspice itself and 0.2 % in the co-simulated sequencer
+(Icarus and the bridges).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Bench clock and step control
+     - CPU (s)
+     - time points
+     - iterations
+     - held samples, worst (mV)
+     - gain-like (%)
+   * - pulse, trtol 7, 8 ns (as before)
+     - 202
+     - 10,941
+     - 33,869
+     - 0.064
+     - -0.022
+   * - paced digital clock (d_osc), trtol 7, as the DC runs had it
+     - 155
+     - 8,183
+     - 24,743
+     -
+     -
+   * - sine into the same logic input, trtol 7
+     - 121
+     - 4,420
+     - 19,145
+     - 0.32
+     - +0.18
+   * - edge clock, trtol 7
+     - 144
+     - 4,933
+     - 22,346
+     - 0.20
+     - -0.090
+   * - edge clock, trtol 7, 4 ns
+     - 180
+     - 6,007
+     - 24,678
+     - 0.22
+     - -0.075
+   * - edge clock, trtol 5
+     - 188
+     - 5,295
+     - 23,636
+     - 0.15
+     - +0.035
+   * - **edge clock, trtol 4 (taken)**
+     - 205
+     - 5,738
+     - 25,264
+     - 0.043
+     - -0.022
+   * - edge clock, trtol 3
+     - 191
+     - 5,975
+     - 25,846
+     - 0.038
+     - -0.013
+   * - edge clock, trtol 1
+     - 240
+     - 8,008
+     - 32,874
+     - 0.033
+     - -0.016
+   * - edge clock, converged setting
+     - 469
+     - 23,465
+     - 74,116
+     - 0.017
+     - 0.000
+   * - pulse clock, converged setting (reference)
+     - 516
+     - 27,028
+     - 79,810
+     -
+     -
+
+The gain-like figure is the mean of the held sample's error over its value, on samples
+above 50 mV. The edge clock (``clock_source`` in benches/wholechip.py) is a step through
+50 ohm that rises exactly at a breakpoint, set once a period by a sawtooth, and falls in
+mid-period with no breakpoint, because the sequencer samples on rising edges only. At the
+converged setting it reads the pulse clock's samples within 0.017 mV, so its shape and its
+edge instant are right. At the screening setting the pulse clock's breakpoints had been
+holding the accuracy: at trtol 7 the edge clock reads the held samples 0.09 % low, and only
+at trtol 4 is it as close to the converged samples as the pulse clock at 7. The sine clock
+places its edges only to within a time step (up to 7 ns late here) and reads the samples
+0.18 % high. At trtol 4 the edge clock takes 14.2 points a tick, 7.0 on an idle tick and
+18 to 23 on a tick that switches, and 75 % of the pulse clock's iterations, about as many
+as the paced digital clock.
+
+Each use was then shown on its own figures:
+
+- The 25 kHz tone. ``signoff sim benches/thd.toml converged --corner tt`` on the edge
+  clock (extracted cells, no mismatch) read THD -78.14 dBc, gain error 0.0067 dB and
+  image -52.49 dBc. The trimmed bench at tt on the edge clock read THD -78.38 and -78.10
+  dBc for its two samples at the screening setting, so the screening THD now lies within
+  0.3 dB of the converged one, where the pulse clock's screening THD had read 4.6 dB
+  better than the converged THD of its own deck ("THD near the numerical floor"). The
+  converged run on the pulse clock and the extracted cells was stopped before it ended and
+  was not repeated; on the schematic cells it read -78.2 dBc (commit 76278ab).
+- The 5 and 50 kHz gains. The same deck of trimmed sample 1 at tt, with its trims, read
+  5 kHz 0.0196 and 50 kHz 0.0150 dB at the converged setting, 0.0201 and 0.0246 dB on the
+  digital clock and -0.0378 and 0.0141 dB on the edge clock at trtol 4. The edge clock
+  moves the 5 kHz gain, fitted over a tenth of its period, by 0.057 dB, so this run stays
+  on the digital clock, which is within 0.001 dB at 5 kHz and 0.010 dB at 50 kHz.
+- The DC readings. ``make clocks`` compares the trim pair (at the corner's own supply and
+  temperature) and the zero-input offset at mid-code on two clocks, at tt and at ss,
+  1.62 V, -40 and 125 C, with two mismatch samples. Against the pulse clock the edge clock
+  read the pair's gain 0.003 to 0.031 % away, and at tt sample 2 the pair's offset 0.15 mV
+  and the zero-input offset 0.13 mV away; the paced digital clock, which had served these
+  readings, read the gain 0.013 to 0.037 % away at ss and, at ss_cold sample 2, the
+  pair's offset 0.148 mV and the zero-input offset 0.142 mV away (its tt runs stopped on a
+  netlist rebuilt under them and were not repeated). Both pass a tenth of the 1 mV offset
+  step, so the trim pairs and the offset bench's zero-input run now use the pulse clock,
+  which costs them a fifth more CPU (290 against 240 CPU s for a pair at ss).
+- Settling. ``signoff sim signoff/ulua.toml settle --corner ss_cold`` on the edge clock at
+  the strict setting read settle_acc 0.0156, settle_adb1 0.0049 and settle_adb2 0.0056 %,
+  against 0.0146, 0.0021 and 0.0041 % on the pulse clock (the clean-clone run of commit
+  7c0ea1d). ADB1 moved by more than 0.002 % of its step, so settling stays on the pulse
+  clock.
+
+The edge clock therefore serves the 25 kHz tones (the trimmed bench, tones_tt, the main
+job and the power bench's whole-circuit run), and the one 25 kHz period is now a single
+48.7 us run in place of two halves. The 25 kHz gain of tones_tt moved from -0.067 dB on
+the digital clock (clean-clone run of commit 7c0ea1d) to -0.0772 dB, and the same deck at
+the converged setting reads -0.0778 dB, so the edge clock's figure is the converged one
+and the digital clock's was 0.011 dB high, as its 50 kHz gain above. Start-up and the 5
+and 50 kHz gains stay on the digital clock, and settling on the pulse clock.
+
+Two more cuts were measured and refused. A run that starts from the operating point in
+reset, with the supply already up and release 16 clock periods after the start, saves 1 us
+of 11.5, but the operating point needed source stepping and left the bias and common-mode
+loops in another state: held samples moved by up to 4.9 mV in the first periods and still
+by 0.04 to 0.1 mV 9 us after release. A 4 ns largest step on the edge clock cost 10 % more
+iterations and left the samples where trtol 7 had them.
+
 Margins under 30 % of a tolerance
 ---------------------------------
 
@@ -697,10 +854,11 @@ mended. The figures:
 Every row that was read holds at every crossing. The power bench failed at fast_hot_low:
 in its run with the synthesised sequencer as kit transistors, out_valid fell at 2.06,
 2.56, 2.91, 3.28 and 3.84 us, where the run with the co-simulated RTL fell every
-0.5 us, so the sequencer as cells does not keep its schedule at ff, 1.62 V and 125 C.
-Its cause was not analysed. At fast_slow_rc the same run with the sequencer as cells had
+0.5 us, so the sequencer as cells did not keep its schedule at ff, 1.62 V and 125 C at
+the screening step control. At fast_slow_rc the same run with the sequencer as cells had
 not ended after 42 CPU minutes, where the other crossings took 20 to 24, and was stopped
-with the session. Both are listed in signoff/pending. The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
+with the session. The power bench's own run of the sequencer at a tighter tolerance mends
+both ("The sequencer's supply current"). The OTA's DC gain at fast_hot_low, 58.6 dB, misses the
 plan's 60 dB. At the accumulator's feedback factor of 0.43 that is about 0.27 % of gain
 error a stage, and the trim at 27 C does not follow it to 125 C. Its cause was not
 analysed. Slow devices with fast passives (slow_fast_rc) take the least phase margin,
@@ -1126,7 +1284,7 @@ yield_pct from 99.6 to 99.8 % (one rejected draw less) and model_gain_diff_db no
 all (0.0228 dB), between the run of commit db34f76 and that of the complete estimate.
 
 The sequencer through the stock flow
------------------------------------
+------------------------------------
 
 benches/seq_flow.sh runs the kit's stock OpenROAD flow (ORFS, sky130hd) on
 rtl/ulua_sequencer.sv with flow/ulua_sequencer/config.mk and constraint.sdc: a 64 MHz
@@ -1175,8 +1333,135 @@ rerun with reltol 1e-4 and steps of at most 0.5 ns in place of 1e-3 and 8 ns, ke
 out_valid at 16 ticks throughout, and its supply power over 2.5 to 4.5 us read 1.0761 mW
 against 1.0778 mW at the screening setting. The slip is therefore the screening step
 control's, in the sequencer's flip-flops, and not the logic's; the tighter run took about
-33 CPU minutes against 9. The power bench does not yet check the schedule, and the fast
-bench's power run was not repeated at the tighter setting.
+33 CPU minutes against 9. The power bench now reads the sequencer's current from a run of
+its own (next section).
+
+The sequencer's supply current
+------------------------------
+
+The power bench reads the supply current in two runs side by side. The whole circuit with
+the co-simulated sequencer, which draws nothing from vdd, gives the current of the analog
+blocks, the bias, the reference current and the kit cells that drive the switches and the
+pins. The synthesised sequencer as kit transistors runs alone in benches/power_logic.sp on
+a supply of its own, and drives the cells that ulua_core hangs on each of its outputs
+(ulua_phase for each switch phase, buf_2 for dac_load, buf_4 for out_valid), which sit on
+a second supply, so that only the sequencer's own current is counted as logic. The clock
+and reset pins are charged by the bench's sources, as the pins of the chip would be. Each
+run fails unless out_valid rises and falls every 16 ticks, within a quarter tick, through
+its averaging window (``measure.check_slots``). The whole circuit is averaged over one
+input period from 10 us, after the slowest start-up of the sign-off corners and the
+crossings (9 us after the supply ramp at ss_cold). The sequencer is reset for four ticks,
+because its flip-flops reset asynchronously from the operating point, and is averaged over
+its last input period, 9 to 73 ticks.
+
+The sequencer alone slipped at once at the project's step control (reltol 1e-3, steps of
+at most 8 ns). At tt out_valid rose 17, 8, 9 and 8 ticks apart from its second slot. In a
+shorter run at the same setting, around its first lost edge, the counter's tick_0 fell to
+0.33 V 0.2 ns into the clock's rise, with the clock still at 0.36 V, went on to -0.27 V
+and came back high, so its flip-flop kept the old state. No flip-flop can move before its
+clock does, so the simulator had accepted a wrong solution at that point. Shorter steps
+and Gear integration did not mend it, and a tighter tolerance did. The deck therefore runs
+at reltol 1e-4 with steps of at most 8 ns. The settings tried, each on the sequencer alone
+by hand with signoff's .spiceinit and the corner's header, are below. The runs marked with
+a star used Sparse 1.3 and the others KLU, and every CPU figure was taken with other work
+on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 30 20
+
+   * - Setting
+     - Simulated
+     - Schedule
+     - CPU (s)
+   * - reltol 1e-3, 8 ns (star)
+     - 7.5 us, tt
+     - slipped from the second slot
+     - 742
+   * - reltol 1e-3, 0.5 ns
+     - 4.7 us, tt
+     - slipped, 12 to 17 ticks
+     - 552
+   * - reltol 1e-3, 8 ns, Gear
+     - 4.7 us, tt
+     - slipped, first load a tick early
+     - 466
+   * - reltol 1e-3, 8 ns, xmu 0.3
+     - 4.7 us, tt
+     - counter stopped
+     - 267
+   * - reltol 1e-3, 8 ns, chgtol 1e-16
+     - 2.5 us, tt
+     - kept over four slots, too few to judge
+     - 523
+   * - reltol 3e-4, 8 ns
+     - 2.3 us, tt and fast_hot_low
+     - kept at tt, 17 and 17 ticks at fast_hot_low
+     - 245, 209
+   * - reltol 1e-4, 8 ns
+     - 4.7 us, tt
+     - kept
+     - 834
+   * - reltol 1e-4, 0.5 ns (star)
+     - 7.5 us, tt
+     - kept
+     - 3,279
+
+At reltol 1e-4 and 8 ns the same deck also kept its schedule at every crossing over the
+bench's 2.3 us, and over 8.3 us (four input periods) at fast_hot_low, where 3e-4 had
+slipped, in 1,353 CPU s. Its current over the same 4 us at tt read 0.0324 mW against
+0.0332 mW with 0.5 ns steps, 0.07 % of the total. The two parities of the input period
+differ by 0.3 % at tt and 0.2 % at fast_hot_low, so one period serves.
+
+The bench on the tree after commit db34f76 (``signoff sim signoff/ulua.toml power --corner
+tt``, and ``signoff sim benches/crossings.toml power --corner`` at each crossing) read the
+figures below, with out_valid at 16 ticks in both runs everywhere. The analog run
+simulates the accumulator's drawn cells from the project's extraction and the rest from
+the schematics, and the logic run the kit's cell netlists, which carry no junction areas
+(the design review puts that at about 15 % of the sequencer's current). At tt the two runs
+took 8.7 CPU minutes, against about 13 for the two runs of the old bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 16 18 18
+
+   * - Corner
+     - power_mw (analog, logic)
+     - CPU analog (s)
+     - CPU logic (s)
+     - Old bench (mW)
+   * - tt
+     - 1.0782 (1.0457, 0.0324)
+     - 192
+     - 331
+     - 1.077
+   * - slow_cold
+     - 0.8460 (0.8224, 0.0236)
+     - 150
+     - 344
+     - 0.846
+   * - fast_hot_low
+     - 1.0286 (0.9938, 0.0348)
+     - 148
+     - 289
+     - failed
+   * - slow_fast_rc
+     - 0.9649 (0.9395, 0.0254)
+     - 168
+     - 286
+     - 0.966
+   * - fast_slow_rc
+     - 1.1785 (1.1333, 0.0452)
+     - 175
+     - 842
+     - not read
+
+The logic run at fast_slow_rc takes about 13 Newton iterations a time point against 7 at
+tt, which is where the old bench's run of the whole circuit with the sequencer as
+transistors did not end. The 4 MS/s bench takes its logic current from the same deck at
+15.625 ns ticks. Run by hand at tt, that deck kept 16 ticks and read 0.0652 mW in 506 CPU
+s; the 4 MS/s bench as a whole was not run again. No bench now simulates the top level
+spice/ulua_interp.spice, the macro with its sequencer as cells.
 
 The vcm pin left vdd/2 in reset
 -------------------------------

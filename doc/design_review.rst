@@ -283,3 +283,95 @@ review showed in the verification, and DR15 to DR19 those that it showed in the 
      - Each capacitor is drawn as the schematic gives it.
      - ``signoff run signoff/ulua_acc.toml``: LVS of ulua_cmfb matches (22 devices, 13
        ports), with XC1 and XC2 drawn at 13.99 um on the 5 nm grid.
+
+Review of the extracted circuit
+-------------------------------
+
+The circuit with its accumulator drawn and extracted, and the plan's cost target, were
+reviewed once the whole specification was met. R5 to R9 are the faults that the review
+showed in the circuit and its benches, and DR20 to DR22 those that it showed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R5
+     - ngspice lowercases the deck, so in a clone under a folder with capitals every
+       co-simulated run lost its sequencer.
+     - blocks
+     - Each whole-circuit deck names the compiled RTL by its path relative to the run
+       folder, and a bench refuses a path that would still carry a capital.
+     - tests/test_cosim_path.py runs a co-simulated deck from a clone in a folder named
+       Clone.Ox9j: out_valid falls every 500 ns. With the absolute path in its place the
+       same test ran into its time-out.
+   * - R6
+     - In reset the vcm pin and every OTA output sat near 0.65 V (empty capacitors) or
+       1.22 V (charged) at tt, and the pin reached vdd/2 only 3.5 us after release.
+     - costs margin
+     - The vcm pin has its own follower in the bias, fed from the divider through a
+       0.1 MOhm, 0.5 pF filter, and the core's reference is a net of its own. The OTA
+       outputs still sit off vdd/2 in reset, because their output stages run open-loop
+       there, and recover within the start-up figure (design notes, "The vcm pin left
+       vdd/2 in reset").
+     - startup prints vcm_release_mv and fails beyond 50 mV, and the project row
+       startup_vcm_release holds it within 10 mV. ``signoff sim`` of startup on the mended
+       circuit: 3.73 (tt), 2.78 (ss_hot), -1.03 (ss_cold) and 5.42 mV (ff_cold), startup
+       unchanged at 6.5, 7.5, 9.0 and 6.5 us.
+   * - R7
+     - The OTA's DC gain reads 58.6 dB at ff, 1.62 V, 125 C, against the plan's 60 dB,
+       and the trimmed rows had not been run there.
+     - costs margin
+     - None needed: the trimmed rows hold there.
+     - benches/crossings.toml, trimmed and converged at fast_hot_low, two mismatch samples,
+       schematic cells: gain error -0.0067 and -0.0502 dB (converged -0.0097 and -0.0567),
+       shapes within 0.051 dB, image -51.5 to -50.4 dBc, THD -74.6 and -73.9 dBc
+       (converged -70.8 and -71.6). The pending row is cleared.
+   * - R8
+     - The noise estimate left out the CMFB's and the bias's noise and counted the
+       delay blocks' sampling switches twice, with 22 uVrms of margin at ss_hot.
+     - costs margin
+     - The model counts every source once: the samplers' share of each delay block's
+       .noise is taken out, the CMFB's kT/C and the references through unequal sides
+       are added, and the accumulator's .noise is taken with every offset-trim bit set.
+     - ``signoff sim signoff/ulua.toml model``: 288.5 (tt), 321.0 (ss_hot), 258.5 (ss_cold)
+       and 268.3 uVrms (ff_cold) against 350, with the vcm pin's follower in place 321 at
+       ss_hot again. No circuit needed mending.
+   * - R9
+     - ``make demo`` simulated the schematics of the drawn cells, while every signed-off
+       figure comes from their extraction.
+     - costs margin
+     - The demo simulates the netlist that the sign-off simulates (drawn cells extracted,
+       bias schematic), on the edge clock of the 25 kHz benches, and says so.
+     - ``python3 benches/demo.py`` before the vcm pin's follower: gain -0.083 dB over a whole
+       period, image -52.5 dBc, THD -78.3 dBc, 706 CPU s; tones_tt on the same netlist and
+       clock read match_25k -0.0772 dB over half a period.
+   * - DR20
+     - 240 CPU minutes would take about 130 minutes on 2 cores, over CI's 120.
+     - blocks
+     - The target is 200 CPU minutes, and one run on 2 cores shows its wall time.
+     - Missed: see ``ci_cpu_budget`` in signoff/pending and the design notes ("The cost of
+       a simulated microsecond"). The run on 2 cores was not made, because the CPU is not
+       within 200 minutes.
+   * - DR21
+     - The listed savings could not reach the target.
+     - blocks
+     - Each candidate measured on one profile before it is taken.
+     - The speed deck's profile and eleven variants are in the design notes. The edge
+       clock serves the 25 kHz tones at three quarters of the pulse clock's iterations and
+       the 25 kHz period is one run; the operating-point start, a looser trtol and the
+       edge clock for the DC readings, the 5 and 50 kHz gains and settling were refused on
+       their figures.
+   * - DR22
+     - The digital clock can move a trim pair's offset by more than a tenth of a step.
+     - costs margin
+     - The pair on both clocks compared; past 0.1 mV or 0.01 % the pair goes back to the
+       pulse clock.
+     - ``make clocks`` (benches/clocks.toml): the digital clock read the pair's gain 0.013 to
+       0.037 % and, at ss_cold sample 2, its offset 0.148 mV and the zero-input offset
+       0.142 mV away from the pulse clock, so the trim pairs and the zero-input runs are
+       back on the pulse clock.

@@ -68,7 +68,7 @@ is not met or not built.
 | thd_25k, converged (dBc, ``make thd`` of commit 76278ab, schematic cells, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.83 to 1.12 (before trim -5.62 to 5.52) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.74 | 0.72 | 0.77 | 0.77 |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer as kit transistors slipped one tick at the screening step control, which a tighter rerun did not, signoff/pending) | 1.8 | 1.077, 1.044, 0.034 | | | |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; ``signoff sim`` of the power bench on the tree after commit db34f76) | 1.8 | 1.078, 1.046, 0.032 | | | |
 | noise_uvrms (model, estimate from .noise plus kT/C; ``signoff sim`` of commit cc5f2f3) | 350 | 294.5 | 327.7 | 261.7 | 273.1 |
 | yield_pct (model, 500 draws; judged at ss_hot; ``signoff sim`` of commit cc5f2f3) | 95 | 99.6 | 100 | 99.4 | 99.4 |
 | model_gain_diff_db (model less transistors at 25 kHz; ``signoff sim`` of commit cc5f2f3) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
@@ -123,9 +123,10 @@ tests. Every make target that runs Python first installs the package with those 
 (`python3 -m pip install -e ".[plot,test]"`), so nothing has to be installed by hand.
 
 The main job simulates the whole circuit on transistors at the typical corner with a
-1 Vpp differential 25 kHz tone, prints its gain against the prototype, its 475 kHz image
-and its THD, and writes `build/demo/tone_25k.png`. It states before it starts that it
-simulates 48.7 us in one ngspice run of about a quarter of an hour on one core:
+1 Vpp differential 25 kHz tone, the drawn cells from their extraction as the sign-off
+simulates them, prints its gain against the prototype, its 475 kHz image and its THD, and
+writes `build/demo/tone_25k.png`. It states before it starts that it simulates 48.7 us in
+one ngspice run of about 12 minutes on one core:
 
 ```
 make demo
@@ -143,7 +144,8 @@ in `signoff/pending` with its reason. `make crossings` runs each block's shortes
 the crossings of the supply, temperature and process ranges that the sign-off corners
 leave out, and the trimmed tones of both mismatch samples at ff, 1.62 V and 125 C, where
 the OTA's DC gain is lowest. `make thd` runs the trimmed 25 kHz tone of every corner, without mismatch,
-with converged step control. Both run outside CI; their results are in doc/design_notes.rst.
+with converged step control, and `make clocks` compares the trim pair and the zero-input
+offset on the bench's clocks. They run outside CI; their results are in doc/design_notes.rst.
 `make fast` runs the 4 MS/s stretch mode (64 MHz clock) at typical, outside CI; its
 figures and standing are in doc/datasheet.rst. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS at
 `$FLOW_HOME`, sky130hd, 64 MHz, slow and fast Liberty, 5 % derate), as the seq_flow bench
