@@ -46,9 +46,9 @@ Performance
 The figures below come from the extracted accumulator cells and the schematics of the
 other blocks, with estimated wire loads where no layout draws the wire, at the four
 corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
-(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). They come from one ``signoff run`` of commit
-7c0ea1d (``.ci/run`` on a clean clone) unless the table says otherwise; signoff/pending
-lists every row that is not met or not built.
+(1.62 V, -40 C) and ff_cold (1.98 V, -40 C). They come from the clean-clone ``.ci/run`` of
+commit bcb690b unless the table says otherwise; signoff/pending lists every row that is
+not met or not built.
 
 .. list-table::
    :header-rows: 1
@@ -59,13 +59,13 @@ lists every row that is not met or not built.
      - Result
    * - Gain against the prototype at 5, 25 and 50 kHz, mid-code trims, tt
      - +/-0.25 dB
-     - -0.070, -0.067 and -0.067 dB
+     - -0.0704, -0.0772 and -0.0666 dB
    * - Accumulator settling at the end of its transfer
      - 0.1 %
-     - 0.0095 (tt), 0.0109 (ss_hot), 0.0146 (ss_cold), 0.0208 % (ff_cold)
+     - 0.0096 (tt), 0.0109 (ss_hot), 0.0145 (ss_cold), 0.0209 % (ff_cold)
    * - Delay-block settling at the end of tick 13, ADB1 and ADB2
      - 0.1 %
-     - at most 0.0126 % (ADB1, ff_cold) and 0.0066 % (ADB2, ss_hot)
+     - at most 0.0126 % (ADB1, ff_cold) and 0.0067 % (ADB2, ss_hot)
    * - Loop phase margins, ADB1, ADB2, accumulator, common mode
      - 50 deg
      - 71.7 to 74.7, 89.6 to 91.4, 83.8 to 86.3, 87.8 to 95.5 deg
@@ -80,7 +80,10 @@ lists every row that is not met or not built.
      - 6.5 (tt), 7.5 (ss_hot), 9.0 (ss_cold), 6.5 us (ff_cold)
    * - Held output for 0.25 V DC after start-up
      - 0.21 to 0.29 V (own row)
-     - 0.2476 to 0.2483 V
+     - 0.24762 to 0.24829 V
+   * - vcm pin less vdd/2 at release, shortest reset, empty and charged capacitors
+     - +/-10 mV (own row)
+     - 3.73 (tt), 2.78 (ss_hot), -1.03 (ss_cold), 5.42 mV (ff_cold)
    * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples a corner
      - +/-0.25 dB
      - -0.086 to 0.020, -0.028 to 0.024, -0.023 to 0.025 dB
@@ -96,26 +99,30 @@ lists every row that is not met or not built.
      - -81.7 to -75.4 dBc
    * - THD as above, converged step control, no mismatch (``make thd``)
      - -60 dBc (stretch -70)
-     - -78.2 (tt), -78.9 (ss_hot), -79.2 (ss_cold), -89.0 dBc (ff_cold), ``make thd`` of
-       commit 76278ab on the schematic cells
+     - -78.14 dBc (tt, extracted cells, ``signoff sim benches/thd.toml converged`` of the
+       tree that became commit 8fb83ae); -78.9 (ss_hot), -79.2 (ss_cold), -89.0 dBc
+       (ff_cold), ``make thd`` of commit 76278ab on the schematic cells
    * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
      - +/-3 mV
      - -0.83 to 1.12 mV (before trim -5.62 to 5.52 mV)
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
-     - 1.078, 1.046 and 0.032 mW, the sequencer in a run of its own at reltol 1e-4
-       (``signoff sim`` of the power bench on the tree after commit db34f76, design notes)
+     - 1.113, 1.080 and 0.032 mW, the sequencer in a run of its own at reltol 1e-4
+       (``signoff sim`` of the power bench of commit bcb690b, design notes)
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
    * - Output noise from 0 to 1 MHz (model: an estimate from .noise of each OTA in its
        transfer configuration plus kT/C, since ngspice has no periodic noise analysis)
      - 350 uVrms
-     - 294.5 (tt), 327.7 (ss_hot), 261.7 (ss_cold), 273.1 uVrms (ff_cold)
+     - 288.5 (tt), 321.0 (ss_hot), 258.5 (ss_cold), 268.3 uVrms (ff_cold), every source
+       counted once (``signoff sim`` of the model of commit 1b7f6c8 without the vcm pin's
+       follower; 321 uVrms at ss_hot with it)
    * - Yield at ss_hot, 500 capacitor and OTA mismatch draws trimmed by the trim
        procedure (model)
      - 95 %
-     - 100 % (ss_hot); 99.4 to 99.6 % at the other corners, for the record
+     - 100 % (ss_hot); 99.4 to 99.8 % at the other corners, for the record (the same
+       runs)
    * - Model's 25 kHz gain less the transistors' at mid-code trims
      - +/-0.1 dB
      - 0.023 (tt), 0.026 (ss_hot), 0.022 (ss_cold), 0.034 dB (ff_cold)
@@ -124,9 +131,10 @@ lists every row that is not met or not built.
      - 0 ns, 0
      - setup 10.296 and 11.675 ns, hold 0.198 and 0.127 ns, no violation
 
-The THD of the sign-off run is a screening value: on the same deck its step control
-reads 4.6 dB better than the converged setting (design notes). The model's figures come
-from ``signoff sim signoff/ulua.toml model`` of commit cc5f2f3 at each corner. The 5 kHz gain is fitted
+The THD of the sign-off run is a screening value. The 25 kHz tone runs on an edge clock,
+and at tt its screening THD lies within 0.7 dB of the converged figure of the same deck
+(design notes, "The cost of a simulated microsecond"). The model's figures come
+from ``signoff sim signoff/ulua.toml model`` at each corner, as the table says. The 5 kHz gain is fitted
 over a tenth of its period, and moving the window by a slot moves it by up to 0.03 dB.
 
 .. image:: passband_tt.png

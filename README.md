@@ -65,33 +65,43 @@ is not met or not built.
 | shape_50k after trim (dB) | +/-0.25 | 0.025, 0.022 | -0.023, 0.017 | -0.023, 0.025 | 0.008, 0.006 |
 | image_475k (dBc) | -30 | -52.2, -52.4 | -52.1, -52.2 | -52.1, -52.1 | -52.4, -52.4 |
 | thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -80.1, -78.8 | -77.2, -75.4 | -81.7, -79.0 | -77.5, -79.2 |
-| thd_25k, converged (dBc, ``make thd`` of commit 76278ab, schematic cells, no mismatch) | -60 (stretch -70) | -78.2 | -78.9 | -79.2 | -89.0 |
+| thd_25k, converged (dBc, no mismatch; tt: ``signoff sim benches/thd.toml converged`` of the tree that became commit 8fb83ae, extracted cells; other corners: ``make thd`` of commit 76278ab, schematic cells) | -60 (stretch -70) | -78.14 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.83 to 1.12 (before trim -5.62 to 5.52) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.74 | 0.72 | 0.77 | 0.77 |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; ``signoff sim`` of the power bench on the tree after commit db34f76) | 1.8 | 1.078, 1.046, 0.032 | | | |
-| noise_uvrms (model, estimate from .noise plus kT/C; ``signoff sim`` of commit cc5f2f3) | 350 | 294.5 | 327.7 | 261.7 | 273.1 |
-| yield_pct (model, 500 draws; judged at ss_hot; ``signoff sim`` of commit cc5f2f3) | 95 | 99.6 | 100 | 99.4 | 99.4 |
-| model_gain_diff_db (model less transistors at 25 kHz; ``signoff sim`` of commit cc5f2f3) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; ``signoff sim`` of the power bench of commit bcb690b) | 1.8 | 1.113, 1.080, 0.032 | | | |
+| noise_uvrms (model, estimate from .noise plus kT/C, every source once; ``signoff sim`` of the model of commit 1b7f6c8 before the vcm pin's follower, and at ss_hot with it) | 350 | 288.5 | 321.0 (321 with the follower) | 258.5 | 268.3 |
+| yield_pct (model, 500 draws; judged at ss_hot; the same runs) | 95 | 99.8 | 100 | 99.4 | 99.4 |
+| model_gain_diff_db (model less transistors at 25 kHz; the same runs) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
 | seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
 | seq_flow: setup and hold slack at the slow and fast Liberty, 5 % derate, routed (ns) | 0 | setup 10.296 (slow), 11.675 (fast); hold 0.198 (slow), 0.127 (fast) | | | |
 | seq_flow: detailed-route violations | 0 | 0 | | | |
 
-Against the schematic cells (commit c8d658f) the extraction lowers the untrimmed gain by
-about 0.04 dB (match_25k -0.067 against -0.020 dB), which the trim takes out, and
-lengthens settling a little (settle_acc at ss_cold 0.0146 against 0.0128 %). The THD of
-the sign-off run is a screening value. On the same deck its step control reads THD 4.6 dB
-better than the converged setting, more than the 2 dB allowed to a screening figure, so
-the converged figures from ``make thd`` of commit 76278ab (schematic cells, trimmed, no
-mismatch, gain error 0.007 to 0.016 dB) stand beside it; ``make thd`` was not rerun on the
-extraction. The planted faults were caught: the uncrossed tap moved match_25k to
-0.315 dB, and the sequencer without its non-overlap tick failed seq_bench (16).
+The 25 kHz tones run on an edge clock that sets one breakpoint a period, at its rising
+edge, and each 25 kHz period is one run. On that clock the screening THD of the trimmed
+bench at tt (-78.31 and -77.65 dBc) lies within 0.7 dB of the converged figure of the same
+deck (-78.14 dBc), where the pulse clock's screening value had read 4.6 dB better than its
+converged one, and tones_tt's 25 kHz gain reads -0.0772 dB against -0.0778 dB converged.
+The DC readings (trim pairs, zero-input offsets) run on the pulse clock, the 5 and 50 kHz
+gains and start-up on a digital clock that only the sequencer sees, and settling on the
+pulse clock at a tighter step control; design notes, "The cost of a simulated
+microsecond". The vcm pin's own follower adds five devices to the bias, which changes the
+order of the kit's mismatch draws, so every mismatch sample of this run is a new draw
+(offsets of 2.1 to 3.9 mV at the trim pair, against -5.3 to -0.7 mV before) and the
+trimmed figures of a corner move by up to a gain step (0.045 dB) against the run of
+commit 7c0ea1d. Against the schematic cells (commit c8d658f) the extraction lowers the
+untrimmed gain by about 0.04 dB, which the trim takes out, and lengthens settling a
+little (settle_acc at ss_cold 0.0145 against 0.0128 %).
 
-The whole ``.ci/run`` of commit 7c0ea1d, with both configurations, took 638 CPU minutes
-(user and system) and 123 minutes on 8 cores, with the error model's and the stretch
-mode's first runs sharing the machine; commit c8d658f, on the schematic cells and alone on
-the machine, took 452 CPU minutes and 75 minutes. The plan's budget of 220 CPU minutes
-and 60 minutes is not met; the reason and each bench's share are in
-doc/design_notes.rst, and the row stands in signoff/pending.
+Rows of this table whose bench had not ended when this was written (ff_cold's trimmed
+figures, the offset, the model and the faults of the clean-clone run of commit bcb690b)
+give the ``signoff sim`` runs that they name, or are left empty. That run had spent
+about 100 CPU minutes in trimmed, 75 in settle, 41 in startup, 16 in tones_tt and 1 in
+ota_ac by 20:45, with the machine shared with two other simulations. The plan's target
+of 200 CPU minutes for a whole ``.ci/run`` is not met: the earlier runs took 452 (commit
+c8d658f, schematic cells) and 638 CPU minutes (commit 7c0ea1d, extracted cells), and the
+cuts that held on their figures save about a quarter of the 25 kHz tones' CPU, while the
+DC readings' return to the pulse clock costs a fifth more on theirs. The row stands in
+signoff/pending with the analysis in the design notes; no run on 2 cores was made.
 
 ## Drawn cells
 
