@@ -776,6 +776,23 @@ loops in another state: held samples moved by up to 4.9 mV in the first periods 
 by 0.04 to 0.1 mV 9 us after release. A 4 ns largest step on the edge clock cost 10 % more
 iterations and left the samples where trtol 7 had them.
 
+The clean-clone ``.ci/run`` of commit bcb690b, the first whole run with these clocks, the
+vcm pin's follower, the complete noise estimate and the split power bench, was started
+on 8 cores while two other simulations still shared the machine, and had not ended when
+this was written, so it gives no CPU total or verdict here; its finished benches' figures
+are in the README. The target of 200 CPU minutes is out of reach with the circuit as it
+is simulated: the locked rows need about 1,800 us of whole circuit, and at the edge
+clock's 14 CPU s/us alone on a core that is 420 CPU minutes before any bench runs on the
+pulse clock. ``ci_cpu_budget`` stays in signoff/pending, and no run on 2 cores was made.
+
+The vcm pin's follower adds five devices to the bias, and the kit's mismatch draws are
+taken per device in netlist order, so each mismatch sample of a run after it draws
+every later device anew. The trim pair of tt sample 1 read an offset of -0.877 mV before
+it and 3.773 mV after, and the trimmed figures of a corner moved by up to a gain step
+(0.045 dB) with the trim code; the ota_offset bench, whose netlist did not change, is
+not affected. This reading of the cause was not checked by a run that adds the devices
+without connecting them.
+
 Margins under 30 % of a tolerance
 ---------------------------------
 
