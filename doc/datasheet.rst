@@ -74,7 +74,7 @@ not met or not built.
      - 63.6 to 65.1 dB
    * - OTA input-referred offset, sigma of 30 mismatch samples
      - 1.3 mV (own row)
-     - 0.72 (ss_hot) to 0.77 mV (ss_cold)
+     - 0.71 (ss_hot) to 0.76 mV (ss_cold)
    * - Startup after the supply ramp, shortest reset
      - 50 us
      - 6.5 (tt), 7.5 (ss_hot), 9.0 (ss_cold), 6.5 us (ff_cold)
@@ -86,17 +86,17 @@ not met or not built.
      - 3.73 (tt), 2.78 (ss_hot), -1.03 (ss_cold), 5.42 mV (ff_cold)
    * - Trimmed gain against the prototype at 5, 25 and 50 kHz, two mismatch samples a corner
      - +/-0.25 dB
-     - -0.086 to 0.020, -0.028 to 0.024, -0.023 to 0.025 dB
+     - -0.1022 to 0.0187, -0.0356 to 0.0090, -0.0277 to 0.0237 dB
    * - Gain error at 25 kHz after trim
      - +/-0.2 dB
-     - -0.028 to 0.024 dB
+     - -0.0356 to 0.0090 dB
    * - First image (475 kHz) of the 25 kHz tone
      - -30 dBc
-     - -52.4 to -52.1 dBc
+     - -52.63 to -51.94 dBc
    * - THD at 1 Vpp differential and 25 kHz, harmonics 2 to 5, screening value of the
        sign-off run
      - -60 dBc (stretch -70)
-     - -81.7 to -75.4 dBc
+     - -81.83 to -77.65 dBc
    * - THD as above, converged step control, no mismatch (``make thd``)
      - -60 dBc (stretch -70)
      - -78.14 dBc (tt, extracted cells, ``signoff sim benches/thd.toml converged`` of the
@@ -104,7 +104,7 @@ not met or not built.
        (ff_cold), ``make thd`` of commit 76278ab on the schematic cells
    * - Offset after trim, ss at 1.62 V, -40 and 125 C, ten samples
      - +/-3 mV
-     - -0.83 to 1.12 mV (before trim -5.62 to 5.52 mV)
+     - -1.112 to 0.788 mV (before trim -6.803 to 3.719 mV)
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
      - 1.113, 1.080 and 0.032 mW, the sequencer in a run of its own at reltol 1e-4

@@ -53,21 +53,22 @@ is not met or not built.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.070, -0.067, -0.067 | | | |
-| settle_acc (%) | 0.1 | 0.0095 | 0.0109 | 0.0146 | 0.0208 |
-| settle_adb1, settle_adb2 (%) | 0.1 | 0.0033, 0.0049 | 0.0026, 0.0066 | 0.0021, 0.0041 | 0.0126, 0.0045 |
+| match_5k, 25k, 50k (dB, mid-code trims) | +/-0.25 | -0.0704, -0.0772, -0.0666 |  |  |  |
+| settle_acc (%) | 0.1 | 0.0096 | 0.0109 | 0.0145 | 0.0209 |
+| settle_adb1, settle_adb2 (%) | 0.1 | 0.0033, 0.0050 | 0.0026, 0.0067 | 0.0021, 0.0040 | 0.0126, 0.0045 |
 | pm_adb1, pm_adb2, pm_acc, pm_cm (deg) | 50 | 73.9, 90.4, 84.7, 91.9 | 71.7, 89.6, 83.8, 95.5 | 72.7, 91.4, 86.3, 92.9 | 74.7, 90.4, 84.8, 87.8 |
-| OTA DC gain (dB, for the record) | | 64.6 | 63.6 | 65.1 | 64.8 |
-| startup (us after the ramp) | 50 | 6.5 | 7.5 | 9.0 | 6.5 |
-| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.2481 | 0.2481 | 0.2483 | 0.2476 |
-| shape_5k after trim (dB) | +/-0.25 | 0.020, -0.004 | -0.058, -0.086 | -0.053, -0.004 | 0.007, 0.003 |
-| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.015, 0.013 | -0.028, 0.017 | -0.022, 0.024 | -0.003, -0.004 |
-| shape_50k after trim (dB) | +/-0.25 | 0.025, 0.022 | -0.023, 0.017 | -0.023, 0.025 | 0.008, 0.006 |
-| image_475k (dBc) | -30 | -52.2, -52.4 | -52.1, -52.2 | -52.1, -52.1 | -52.4, -52.4 |
-| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -80.1, -78.8 | -77.2, -75.4 | -81.7, -79.0 | -77.5, -79.2 |
+| OTA DC gain (dB, for the record) |  | 64.6 | 63.6 | 65.1 | 64.8 |
+| startup (us after the ramp) | 50 | 6.5 | 7.5 | 9 | 6.5 |
+| startup_dc_read (V, project row, 0.25 V in) | 0.21 to 0.29 | 0.24807 | 0.24805 | 0.24829 | 0.24762 |
+| startup_vcm_release (mV, project row, vcm pin less vdd/2 at release) | +/-10 | 3.73 | 2.78 | -1.03 | 5.42 |
+| shape_5k after trim (dB) | +/-0.25 | 0.0159, 0.0097 | -0.0886, -0.1022 | -0.0434, -0.0442 | 0.0187, 0.0186 |
+| shape_25k and gain_err_25k after trim (dB) | +/-0.25, +/-0.2 | 0.0090, 0.0074 | -0.0347, -0.0356 | -0.0252, -0.0273 | -0.0026, -0.0037 |
+| shape_50k after trim (dB) | +/-0.25 | 0.0237, 0.0226 | -0.0254, -0.0277 | -0.0232, -0.0245 | 0.0086, 0.0069 |
+| image_475k (dBc) | -30 | -52.21, -52.53 | -52.07, -52.36 | -51.94, -52.20 | -52.17, -52.63 |
+| thd_25k, screening value of the sign-off run (dBc) | -60 (stretch -70) | -78.31, -77.65 | -79.64, -80.29 | -79.61, -79.60 | -81.83, -81.52 |
 | thd_25k, converged (dBc, no mismatch; tt: ``signoff sim benches/thd.toml converged`` of the tree that became commit 8fb83ae, extracted cells; other corners: ``make thd`` of commit 76278ab, schematic cells) | -60 (stretch -70) | -78.14 | -78.9 | -79.2 | -89.0 |
-| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -0.83 to 1.12 (before trim -5.62 to 5.52) | | |
-| ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.74 | 0.72 | 0.77 | 0.77 |
+| offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -1.112 to 0.788 (before trim -6.803 to 3.719) | | |
+| ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.73 | 0.71 | 0.76 | 0.75 |
 | power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; ``signoff sim`` of the power bench of commit bcb690b) | 1.8 | 1.113, 1.080, 0.032 | | | |
 | noise_uvrms (model, estimate from .noise plus kT/C, every source once; ``signoff sim`` of the model of commit 1b7f6c8 before the vcm pin's follower, and at ss_hot with it) | 350 | 288.5 | 321.0 (321 with the follower) | 258.5 | 268.3 |
 | yield_pct (model, 500 draws; judged at ss_hot; the same runs) | 95 | 99.8 | 100 | 99.4 | 99.4 |
@@ -92,9 +93,9 @@ commit 7c0ea1d. Against the schematic cells (commit c8d658f) the extraction lowe
 untrimmed gain by about 0.04 dB, which the trim takes out, and lengthens settling a
 little (settle_acc at ss_cold 0.0145 against 0.0128 %).
 
-Rows of this table whose bench had not ended when this was written (ff_cold's trimmed
-figures, the offset, the model and the faults of the clean-clone run of commit bcb690b)
-give the ``signoff sim`` runs that they name, or are left empty. That run had spent
+Rows of this table whose bench had not ended when this was written (the model, power and
+the faults of the clean-clone run of commit bcb690b) give the ``signoff sim`` runs that
+they name. That run had spent
 about 100 CPU minutes in trimmed, 75 in settle, 41 in startup, 16 in tones_tt and 1 in
 ota_ac by 20:45, with the machine shared with two other simulations. The plan's target
 of 200 CPU minutes for a whole ``.ci/run`` is not met: the earlier runs took 452 (commit
