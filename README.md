@@ -95,9 +95,9 @@ little (settle_acc at ss_cold 0.0145 against 0.0128 %).
 
 Rows of this table whose bench had not ended when this was written (the model, power and
 the faults of the clean-clone run of commit bcb690b) give the ``signoff sim`` runs that
-they name. That run had spent
-about 100 CPU minutes in trimmed, 75 in settle, 41 in startup, 16 in tones_tt and 1 in
-ota_ac by 20:45, with the machine shared with two other simulations. The plan's target
+they name. Seventy-seven minutes into its sign-off that run's benches had taken 550 CPU minutes
+(trimmed 218, offset 186, settle 74, startup 41, tones_tt 16, half the model 15), with
+the power bench, the rest of the model and the faults still to run. The plan's target
 of 200 CPU minutes for a whole ``.ci/run`` is not met: the earlier runs took 452 (commit
 c8d658f, schematic cells) and 638 CPU minutes (commit 7c0ea1d, extracted cells), and the
 cuts that held on their figures save about a quarter of the 25 kHz tones' CPU, while the
