@@ -108,7 +108,7 @@ not met or not built.
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
      - 1.113, 1.080 and 0.032 mW, the sequencer in a run of its own at reltol 1e-4
-       (``signoff sim`` of the power bench of commit bcb690b, design notes)
+       (design notes)
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -116,13 +116,11 @@ not met or not built.
        transfer configuration plus kT/C, since ngspice has no periodic noise analysis)
      - 350 uVrms
      - 288.5 (tt), 321.0 (ss_hot), 258.5 (ss_cold), 268.3 uVrms (ff_cold), every source
-       counted once (``signoff sim`` of the model of commit 1b7f6c8 without the vcm pin's
-       follower; 321 uVrms at ss_hot with it)
+       counted once
    * - Yield at ss_hot, 500 capacitor and OTA mismatch draws trimmed by the trim
        procedure (model)
      - 95 %
-     - 100 % (ss_hot); 99.4 to 99.8 % at the other corners, for the record (the same
-       runs)
+     - 100 % (ss_hot); 99.4 to 99.8 % at the other corners, for the record
    * - Model's 25 kHz gain less the transistors' at mid-code trims
      - +/-0.1 dB
      - 0.023 (tt), 0.026 (ss_hot), 0.022 (ss_cold), 0.034 dB (ff_cold)
@@ -134,7 +132,7 @@ not met or not built.
 The THD of the sign-off run is a screening value. The 25 kHz tone runs on an edge clock,
 and at tt its screening THD lies within 0.7 dB of the converged figure of the same deck
 (design notes, "The cost of a simulated microsecond"). The model's figures come
-from ``signoff sim signoff/ulua.toml model`` at each corner, as the table says. The 5 kHz gain is fitted
+from the same run's model bench at each corner. The 5 kHz gain is fitted
 over a tenth of its period, and moving the window by a slot moves it by up to 0.03 dB.
 
 .. image:: passband_tt.png

@@ -69,10 +69,10 @@ is not met or not built.
 | thd_25k, converged (dBc, no mismatch; tt: ``signoff sim benches/thd.toml converged`` of the tree that became commit 8fb83ae, extracted cells; other corners: ``make thd`` of commit 76278ab, schematic cells) | -60 (stretch -70) | -78.14 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -1.112 to 0.788 (before trim -6.803 to 3.719) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.73 | 0.71 | 0.76 | 0.75 |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; ``signoff sim`` of the power bench of commit bcb690b) | 1.8 | 1.113, 1.080, 0.032 | | | |
-| noise_uvrms (model, estimate from .noise plus kT/C, every source once; ``signoff sim`` of the model of commit 1b7f6c8 before the vcm pin's follower, and at ss_hot with it) | 350 | 288.5 | 321.0 (321 with the follower) | 258.5 | 268.3 |
-| yield_pct (model, 500 draws; judged at ss_hot; the same runs) | 95 | 99.8 | 100 | 99.4 | 99.4 |
-| model_gain_diff_db (model less transistors at 25 kHz; the same runs) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; clean-clone run of commit bcb690b) | 1.8 | 1.113, 1.080, 0.032 | | | |
+| noise_uvrms (model, estimate from .noise plus kT/C, every source once) | 350 | 288.5 | 321.0 | 258.5 | 268.3 |
+| yield_pct (model, 500 draws; judged at ss_hot) | 95 | 99.8 | 100 | 99.8 | 99.4 |
+| model_gain_diff_db (model less transistors at 25 kHz) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
 | seq_bench failures, unknown outputs | 0, 0 | 0, 0 | | | |
 | seq_flow: setup and hold slack at the slow and fast Liberty, 5 % derate, routed (ns) | 0 | setup 10.296 (slow), 11.675 (fast); hold 0.198 (slow), 0.127 (fast) | | | |
 | seq_flow: detailed-route violations | 0 | 0 | | | |
@@ -93,11 +93,12 @@ commit 7c0ea1d. Against the schematic cells (commit c8d658f) the extraction lowe
 untrimmed gain by about 0.04 dB, which the trim takes out, and lengthens settling a
 little (settle_acc at ss_cold 0.0145 against 0.0128 %).
 
-Rows of this table whose bench had not ended when this was written (the model, power and
-the faults of the clean-clone run of commit bcb690b) give the ``signoff sim`` runs that
-they name. Seventy-seven minutes into its sign-off that run's benches had taken 550 CPU minutes
-(trimmed 218, offset 186, settle 74, startup 41, tones_tt 16, half the model 15), with
-the power bench, the rest of the model and the faults still to run. The plan's target
+Every row of this table that names no other run comes from the clean-clone run of
+commit bcb690b, whose specification check passed all 32 items in 4,723 s; its faults
+check and the drawn cells' configuration had not ended when this was written. Its
+benches took 565 CPU minutes (trimmed 218, offset 186, settle 74, startup 41, model 30,
+tones_tt 16), and the power bench, the build, the unit tests, seq_flow and the faults
+come on top. The plan's target
 of 200 CPU minutes for a whole ``.ci/run`` is not met: the earlier runs took 452 (commit
 c8d658f, schematic cells) and 638 CPU minutes (commit 7c0ea1d, extracted cells), and the
 cuts that held on their figures save about a quarter of the 25 kHz tones' CPU, while the
