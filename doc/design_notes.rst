@@ -780,8 +780,9 @@ The clean-clone ``.ci/run`` of commit bcb690b, the first whole run with these cl
 vcm pin's follower, the complete noise estimate and the split power bench, was started
 on 8 cores while two other simulations still shared the machine. Its specification check
 passed all 32 items in 4,723 s, and its benches took 565 CPU minutes before the power
-bench; its faults check and the drawn cells' configuration had not ended when this was
-written, so it gives no CPU total or verdict here. Its figures are in the README. The target of 200 CPU minutes is out of reach with the circuit as it
+bench. The whole run ended with exit 0 and SIGNOFF PASS on both configurations, faults 3
+of 3, in 616 CPU minutes (612.4 user, 3.5 system) and 91 minutes. Its figures are in
+the README. The target of 200 CPU minutes is out of reach with the circuit as it
 is simulated: the locked rows need about 1,800 us of whole circuit, and at the edge
 clock's 14 CPU s/us alone on a core that is 420 CPU minutes before any bench runs on the
 pulse clock. ``ci_cpu_budget`` stays in signoff/pending, and no run on 2 cores was made.

@@ -94,11 +94,10 @@ untrimmed gain by about 0.04 dB, which the trim takes out, and lengthens settlin
 little (settle_acc at ss_cold 0.0145 against 0.0128 %).
 
 Every row of this table that names no other run comes from the clean-clone run of
-commit bcb690b, whose specification check passed all 32 items in 4,723 s; its faults
-check and the drawn cells' configuration had not ended when this was written. Its
-benches took 565 CPU minutes (trimmed 218, offset 186, settle 74, startup 41, model 30,
-tones_tt 16), and the power bench, the build, the unit tests, seq_flow and the faults
-come on top. The plan's target
+commit bcb690b: exit 0, SIGNOFF PASS on both configurations (specification 32 of 32,
+faults 3 of 3, the drawn cells' DRC, LVS and loop), 616 CPU minutes (612.4 user, 3.5
+system) and 91 minutes on 8 cores, with two other simulations on the machine for its
+first hour. The plan's target
 of 200 CPU minutes for a whole ``.ci/run`` is not met: the earlier runs took 452 (commit
 c8d658f, schematic cells) and 638 CPU minutes (commit 7c0ea1d, extracted cells), and the
 cuts that held on their figures save about a quarter of the 25 kHz tones' CPU, while the
