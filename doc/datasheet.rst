@@ -108,7 +108,8 @@ not met or not built.
    * - Supply power at 1.8 V and 27 C, 25 kHz tone: total, analog, sequencer
      - 1.8 mW
      - 1.113, 1.080 and 0.032 mW, the sequencer in a run of its own at reltol 1e-4
-       (design notes)
+       on the kit's cell netlists, which leave out the cells' junction and wiring
+       capacitance, so the sequencer's share and the total are understated (design notes)
    * - Sequencer bench: failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -253,7 +254,8 @@ was not measured in that run, because the synthesised sequencer as kit transisto
 ticks at 64 MHz at the screening step control. The analog supply's share in a 25 kHz run
 with the sequencer simulated from its RTL read 1.049 mW. The bench now takes the
 sequencer's current from a run of its own at reltol 1e-4, which kept 16 ticks at 64 MHz at
-tt and read 0.065 mW (by hand, outside the bench), and has not been run again.
+tt and read 0.065 mW (by hand, outside the bench) on the same cell netlists, which
+understate it, and has not been run again.
 
 Sequencer
 ---------

@@ -1437,8 +1437,9 @@ tt``, and ``signoff sim benches/crossings.toml power --corner`` at each crossing
 figures below, with out_valid at 16 ticks in both runs everywhere. The analog run
 simulates the accumulator's drawn cells from the project's extraction and the rest from
 the schematics, and the logic run the kit's cell netlists, which carry no junction areas
-(the design review puts that at about 15 % of the sequencer's current). At tt the two runs
-took 8.7 CPU minutes, against about 13 for the two runs of the old bench.
+and none of the cells' internal wiring capacitance, so the logic run understates the
+sequencer's current. At tt the two runs took 8.7 CPU minutes, against about 13 for the
+two runs of the old bench.
 
 .. list-table::
    :header-rows: 1

@@ -106,7 +106,7 @@ come from ``signoff sim`` or ``signoff run`` on the schematic netlists named in
      - d_cosim hides the sequencer's supply current.
      - costs margin
      - The power bench runs the synthesised sequencer as kit cells at transistor level.
-     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.073 mW in all, 1.040 mW analog and 0.033 mW for the sequencer, schematic, clean-clone run of commit fa3f2b1. The kit's cell netlists carry no junction areas, which a scratch copy with estimated areas showed to hide about 15 % of the sequencer's current.
+     - power prints ``power_analog_mw`` and ``power_logic_mw``. 1.073 mW in all, 1.040 mW analog and 0.033 mW for the sequencer, schematic, clean-clone run of commit fa3f2b1. The kit's cell netlists carry no junction areas and none of the cells' internal wiring capacitance, so the logic run understates the sequencer's current.
    * - DR13
      - The capacitor total was undercounted.
      - costs margin

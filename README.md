@@ -69,7 +69,7 @@ is not met or not built.
 | thd_25k, converged (dBc, no mismatch; tt: ``signoff sim benches/thd.toml converged`` of the tree that became commit 8fb83ae, extracted cells; other corners: ``make thd`` of commit 76278ab, schematic cells) | -60 (stretch -70) | -78.14 | -78.9 | -79.2 | -89.0 |
 | offset after trim (mV), ten samples at -40 and 125 C | +/-3 | | -1.112 to 0.788 (before trim -6.803 to 3.719) | | |
 | ota_offset (mV sigma of 30 samples, project row) | 1.3 | 0.73 | 0.71 | 0.76 | 0.75 |
-| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4; clean-clone run of commit bcb690b) | 1.8 | 1.113, 1.080, 0.032 | | | |
+| power at 1.8 V, 27 C (mW): total, analog, sequencer (the sequencer in a run of its own at reltol 1e-4 on the kit's cell netlists, which leave out the cells' junction and wiring capacitance, so the sequencer's share and the total are understated; clean-clone run of commit bcb690b) | 1.8 | 1.113, 1.080, 0.032 | | | |
 | noise_uvrms (model, estimate from .noise plus kT/C, every source once) | 350 | 288.5 | 321.0 | 258.5 | 268.3 |
 | yield_pct (model, 500 draws; judged at ss_hot) | 95 | 99.8 | 100 | 99.8 | 99.4 |
 | model_gain_diff_db (model less transistors at 25 kHz) | +/-0.1 | 0.023 | 0.026 | 0.022 | 0.034 |
