@@ -254,8 +254,9 @@ was not measured in that run, because the synthesised sequencer as kit transisto
 ticks at 64 MHz at the screening step control. The analog supply's share in a 25 kHz run
 with the sequencer simulated from its RTL read 1.049 mW. The bench now takes the
 sequencer's current from a run of its own at reltol 1e-4, which kept 16 ticks at 64 MHz at
-tt and read 0.065 mW (by hand, outside the bench) on the same cell netlists, which
-understate it, and has not been run again.
+tt and read 0.065 mW (its logic deck on the tree of commit 4b0fbca, run by hand outside the
+bench) on the same cell netlists, which understate it. The bench as a whole has not been
+run again.
 
 Sequencer
 ---------

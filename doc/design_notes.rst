@@ -787,6 +787,13 @@ is simulated: the locked rows need about 1,800 us of whole circuit, and at the e
 clock's 14 CPU s/us alone on a core that is 420 CPU minutes before any bench runs on the
 pulse clock. ``ci_cpu_budget`` stays in signoff/pending, and no run on 2 cores was made.
 
+The clean-clone ``.ci/run`` of commit 4b0fbca, whose circuit, benches and limits are those
+of commit bcb690b and whose documents alone differ, ran alone on 8 cores with an empty
+HOME. It ended with exit 0 and SIGNOFF PASS on both configurations: specification 32 of
+32 in 4,751 s, faults 3 of 3 in 925 s, 643 CPU minutes (639.5 user, 3.8 system) and 96
+minutes. Two runs of the same circuit and benches thus differ by 4 % in CPU; where the
+difference comes from was not looked into.
+
 The vcm pin's follower adds five devices to the bias, and the kit's mismatch draws are
 taken per device in netlist order, so each mismatch sample of a run after it draws
 every later device anew. The trim pair of tt sample 1 read an offset of -0.877 mV before
@@ -1479,8 +1486,9 @@ two runs of the old bench.
 The logic run at fast_slow_rc takes about 13 Newton iterations a time point against 7 at
 tt, which is where the old bench's run of the whole circuit with the sequencer as
 transistors did not end. The 4 MS/s bench takes its logic current from the same deck at
-15.625 ns ticks. Run by hand at tt, that deck kept 16 ticks and read 0.0652 mW in 506 CPU
-s; the 4 MS/s bench as a whole was not run again. No bench now simulates the top level
+15.625 ns ticks. Run by hand at tt on the tree of commit 4b0fbca, with signoff's
+.spiceinit, that deck kept 16 ticks and read 0.0654 mW in 400 CPU s; the 4 MS/s bench as a
+whole was not run again. No bench now simulates the top level
 spice/ulua_interp.spice, the macro with its sequencer as cells.
 
 The vcm pin left vdd/2 in reset
